@@ -10,9 +10,9 @@ BUILD      := build
 LEAF_CELLS := bias ota tgate input_mux comparator clockgen
 LEAF_SPICE := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all xschem logic test test-unit test-logic logic-power convert clean
+.PHONY: all xschem lvs-views layout layout-png logic test test-unit test-logic logic-power convert clean
 
-all: xschem logic
+all: xschem lvs-views layout logic
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -28,6 +28,43 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# The drawn integrator is compared with views that leave out the estimated
+# wire capacitors (lvs_ignore), because its extraction carries the real ones.
+LVS_CELLS := ota tgate input_mux
+
+lvs-views: $(BUILD)/lvs/integrator1.spice
+
+$(BUILD)/lvs/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+$(BUILD)/lvs/integrator1.spice: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice) spice/integrator1.spice
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/integrator1.gds
+
+# Magic runs in the output folder, so that nothing it writes lands in the
+# tree. A Tcl error stops the script before its GDS write.
+$(BUILD)/layout/integrator1.gds: layout/integrator1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  < /dev/null > integrator1.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/integrator1.log; echo "no GDS in $@"; exit 1; }
+
+layout-png: $(BUILD)/layout/integrator1.gds
+	$(PYTHON_EXE) layout/integrator1_png.py $< doc/integrator1_layout.png
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -59,6 +96,28 @@ test-logic:
 # One channel conversion of four rows at the typical corner
 convert: all
 	signoff sim signoff/channel.toml channel --corner tt
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# Block benches at the crossings of the supply, temperature and passive
+# ranges and at the three corners, outside CI. The comparator runs without
+# mismatch, since 30 samples of its trip search take minutes a corner. Every
+# bench runs before a missed row fails the target.
+CROSSINGS        := tt,ss,ff,ss_1v98,ff_1v60,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := ota_gain tgate clockgen input_mux bias
+
+.PHONY: crossings
+
+crossings: xschem
+	@mkdir -p $(BUILD)/crossings
+	@set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  -j 2 --out $(BUILD)/crossings/blocks 2>&1 | tee $(BUILD)/crossings/blocks.log || status=1; \
+	signoff sim benches/crossings.toml comparator --corner $(CROSSINGS) --samples 0 \
+	  -j 2 --out $(BUILD)/crossings/comparator 2>&1 | tee $(BUILD)/crossings/comparator.log || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@
 * channel.sp  Channel conversion of 0.65, 0, 0.35 V and a TBUS row
 * ============================================================================
 
+.param first_transfer = 1
 .include benches/channel_fixture.spice
 
 .csparam tclk_cs   = {tclk}
@@ -14,7 +15,7 @@
 .control
 set num_threads=1
 save v(COL) v(TBUS) v(GATE_R) v(GATE_M) v(GATE_L) v(REF_SPAN) v(A3V) v(VALID_OUT) v(D)
-save v(BITOUT) v(xchannel.xint1.ref)
+save v(BITOUT) v(xchannel.xint1.ref) v(xchannel.v1) v(xchannel.v2)
 
 * ----------------------------------------------------------------------------
 * Rows
@@ -23,7 +24,17 @@ save v(BITOUT) v(xchannel.xint1.ref)
 tran 1n $&tstop_cs
 
 compose inputs values 0.65 0 0.35 0.35
+compose swing_starts values 2.5 78.5
+compose swing_ends values 66 142
 let dac_min = 10
+let v1_low  = 10
+let v1_high = -10
+let v2_low  = 10
+let v2_high = -10
+let v1_peak_low  = 10
+let v1_peak_high = -10
+let v2_peak_low  = 10
+let v2_peak_high = -10
 echo "" > rows.txt
 let r = 0
 while r < 4
@@ -61,6 +72,51 @@ while r < 4
     let dac_min = dac_s
   end
 
+* Integrator swings over both conversions. The held levels are read late in
+* every ph1 from the cycle after release to the last one, and the peaks over
+* the whole window include the switching transients.
+  let part = 0
+  while part < 2
+    let swing_from = base + swing_starts[part] * tclk_cs
+    let swing_to   = base + swing_ends[part] * tclk_cs
+    meas tran part_v1_low  min v(xchannel.v1) from=$&swing_from to=$&swing_to
+    meas tran part_v1_high max v(xchannel.v1) from=$&swing_from to=$&swing_to
+    meas tran part_v2_low  min v(xchannel.v2) from=$&swing_from to=$&swing_to
+    meas tran part_v2_high max v(xchannel.v2) from=$&swing_from to=$&swing_to
+    if part_v1_low < v1_peak_low
+      let v1_peak_low = part_v1_low
+    end
+    if part_v1_high > v1_peak_high
+      let v1_peak_high = part_v1_high
+    end
+    if part_v2_low < v2_peak_low
+      let v2_peak_low = part_v2_low
+    end
+    if part_v2_high > v2_peak_high
+      let v2_peak_high = part_v2_high
+    end
+    let cycle = swing_starts[part] + 0.5
+    while cycle < swing_ends[part]
+      let held_at = base + (cycle + 0.45) * tclk_cs
+      meas tran held_v1 find v(xchannel.v1) at=$&held_at
+      meas tran held_v2 find v(xchannel.v2) at=$&held_at
+      if held_v1 < v1_low
+        let v1_low = held_v1
+      end
+      if held_v1 > v1_high
+        let v1_high = held_v1
+      end
+      if held_v2 < v2_low
+        let v2_low = held_v2
+      end
+      if held_v2 > v2_high
+        let v2_high = held_v2
+      end
+      let cycle = cycle + 1
+    end
+    let part = part + 1
+  end
+
   echo "row $&row input_v $&input a3 $&a3_value vref_span_v $&ref_mean reset_v $&level_reset signal_v $&level_signal valid $&valid_level" >> rows.txt
   echo "a3_row$&row = $&a3_value"
   echo "reset_v_row$&row = $&level_reset"
@@ -85,6 +141,14 @@ echo "gate_reset_v = $&gate_reset"
 echo "gate_mid_v = $&gate_mid"
 echo "gate_low_v = $&gate_low"
 echo "check dac_forced_min_v $&dac_min" >> rows.txt
+echo "v1_min_v = $&v1_low"
+echo "v1_max_v = $&v1_high"
+echo "v2_min_v = $&v2_low"
+echo "v2_max_v = $&v2_high"
+echo "v1_peak_min_v = $&v1_peak_low"
+echo "v1_peak_max_v = $&v1_peak_high"
+echo "v2_peak_min_v = $&v2_peak_low"
+echo "v2_peak_max_v = $&v2_peak_high"
 .endc
 
 .end

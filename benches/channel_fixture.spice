@@ -1,5 +1,5 @@
 * ============================================================================
-* channel_fixture.spice  Bench around the channel, shared by two benches
+* channel_fixture.spice  Bench around the channel, shared by three benches
 * ============================================================================
 
 .include spice/channel.spice
@@ -27,7 +27,7 @@ vrefh_src  refh_src 0 1.25
 rrefh      refh_src VREFH 50
 vrefl_src  refl_src 0 0.25
 rrefl      refl_src VREFL 50
-vcmi_src   cmi_src 0 0.30
+vcmi_src   cmi_src 0 0.35
 rcmi       cmi_src VCMI 50
 vcmo_src   cmo_src 0 0.85
 rcmo       cmo_src VCMO 50
@@ -92,12 +92,14 @@ icol_l     COL_L 0 5u
 * ramps. The transfer edge starts in cycle 67. The pixel is reset again just
 * after cycle 142, ahead of the next row. In the fourth row the tester
 * converts TBUS and COL is held at 0.45 V, so a dead test path reads zero.
+* The including deck sets first_transfer, 1 for a full-scale first row and 0
+* for a first row with no transfer (reset equal to signal).
 vweight_m  WEIGHT_M 0 PWL(0 0
 +  {(first + 2*period + 67) * tclk}    0 {(first + 2*period + 67) * tclk + 200n}    1
 +  {(first + 2*period + 142.2) * tclk} 1 {(first + 2*period + 142.2) * tclk + 100n} 0)
 vweight_l  WEIGHT_L 0 PWL(0 0
-+  {(first + 67) * tclk}               0 {(first + 67) * tclk + 200n}               1
-+  {(first + 142.2) * tclk}            1 {(first + 142.2) * tclk + 100n}            0
++  {(first + 67) * tclk}               0 {(first + 67) * tclk + 200n}  {first_transfer}
++  {(first + 142.2) * tclk} {first_transfer} {(first + 142.2) * tclk + 100n}       0
 +  {(first + 2*period + 142.2) * tclk} 0 {(first + 2*period + 142.2) * tclk + 100n} 1)
 bgate      gate_src 0 V = v(GATE_R) * (1 - v(WEIGHT_M) - v(WEIGHT_L))
 +          + v(GATE_M) * v(WEIGHT_M) + v(GATE_L) * v(WEIGHT_L)

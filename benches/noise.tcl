@@ -20,11 +20,12 @@ namespace eval noise {
     variable band_high  10e9
 
     # nominal capacitors, the smaller side of every corner
-    variable cs1 100e-15
+    variable cs1 80e-15
     variable ci1 400e-15
     variable cs2 100e-15
     variable ci2 200e-15
-    variable cd2 31.25e-15
+    variable cd2 25e-15
+    variable a1  0.2
 }
 
 # ----------------------------------------------------------------------------
@@ -59,14 +60,15 @@ proc noise::second_gain {} {
 # first_v2 is the per-cycle noise power of integrator 1 referred to the
 # input, second_v2 that of integrator 2 referred to v1. x1 counts the input
 # in units of 0.5 V and x2 in units of a1 a2 0.5 V, so the two enter the loop
-# scaled by 2 and by 1 / (a1 0.5) = 8. The result is in volts rms at the
+# scaled by 2 and by 1 / (a1 0.5) = 10. The result is in volts rms at the
 # input, for reset minus signal.
 proc noise::input_referred {first_v2 second_v2} {
+    variable a1
     if {$first_v2 < 0 || $second_v2 < 0} {
         error "negative noise power"
     }
     set x1_power [expr {4.0 * $first_v2}]
-    set x2_power [expr {64.0 * $second_v2}]
+    set x2_power [expr {$second_v2 / ($a1 * 0.5) ** 2}]
     set code_power [expr {[input_gain] ** 2 * $x1_power + [second_gain] ** 2 * $x2_power}]
     return [expr {0.5 * sqrt(2.0 * $code_power)}]
 }
@@ -79,15 +81,15 @@ proc noise::ktc {temp_c capacitance} {
 # ----------------------------------------------------------------------------
 # Transfer-state decks
 # ----------------------------------------------------------------------------
-# The OTA is biased at VCMO through a noiseless 1 TOhm path with a 0.55 V
+# The OTA is biased at VCMO through a noiseless 1 TOhm path with a 0.50 V
 # offset source, so its operating point is the one of the running loop.
 proc noise::deck {which header netlist} {
     variable band_low
     variable band_high
     if {$which == 1} {
         set sampling {
-xcs1a      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcs1b      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcs1a      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xcs1b      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 xs3        TOP INN  VDD VDD 0 tgate
 xs4        BOT REF  VDD VDD 0 tgate
 xs5        REF SRC  VDD VDD 0 tgate
@@ -96,21 +98,26 @@ cw_bot     BOT 0 8f
 cw_ref     REF 0 5f
 }
         set feedback {
-xci1a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1c      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1d      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1e      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1f      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1g      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xci1h      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xci1a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1c      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1d      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1e      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1f      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1g      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1h      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1i      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+xci1j      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
 cw_plate   PLATE 0 25f
 }
         set source 1.25
     } else {
         set sampling {
-xcs2       TOP BOT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcd2       TOP BOTD sky130_fd_pr__cap_mim_m3_1 w=3.803 l=3.803
+xcs2a      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcs2b      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcs2c      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcs2d      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xcd2       TOP BOTD sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xs3        TOP INN  VDD VDD 0 tgate
 xs4        BOT SRC  VDD VDD 0 tgate
 xsd2       BOTD LATE VDD VDD 0 tgate
@@ -122,8 +129,14 @@ cw_botd    BOTD 0 5f
 cw_late    LATE 0 5f
 }
         set feedback {
-xci2a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xci2b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xci2a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2c      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2d      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2e      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2f      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2g      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+xci2h      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 cw_plate   PLATE 0 15f
 }
         set source 0.85
@@ -135,7 +148,7 @@ cw_plate   PLATE 0 15f
 .include @NETLIST@
 
 vsupply    VDD 0 {vdd}
-vcmi       VCMI 0 0.30
+vcmi       VCMI 0 0.35
 ibias      VDD IBIAS 10u
 xbias      IBIAS IB IB_SPARE VDD 0 bias
 rspare     IB_SPARE VDD 100k noisy=0
@@ -146,7 +159,7 @@ vin        SRC 0 @SOURCE@ ac 1
 xs7        PLATE OUT VDD VDD 0 tgate
 cw_inn     INN 0 20f
 cw_out     OUT 0 20f
-vshift     OUT SHIFT 0.55
+vshift     OUT SHIFT 0.50
 rdc        SHIFT INN 1e12 noisy=0
 
 .control

@@ -7,7 +7,9 @@
 * the target level, and a 1 F capacitor couples the AC stimulus onto INP. At
 * 1 Hz the inductor is open and the capacitor a short, so the ratio of v(out)
 * to the input difference is the DC gain at that level, with the OTA's own
-* offset already nulled.
+* offset already nulled. gain_db covers 0.9 V of swing, 0.40 to 1.30 V, and
+* gain_loop_db the 0.50 to 1.20 V that the integrator outputs use in the
+* channel, offsets included.
 
 .param cwire = 20f
 
@@ -17,9 +19,9 @@
 
 VSUP   vsup   0      {vdd}
 RSUP   vsup   vdd    1
-VCMIS  vcmis  0      0.30
+VCMIS  vcmis  0      0.35
 RCMI   vcmis  vcmi   50
-VTARGET target 0     0.85
+VTARGET target 0     {target_level}
 
 IREF   0 ibias 10u
 RREF   ibias 0 20Meg
@@ -46,7 +48,11 @@ cac_ota2    inp_ota2 ac_ota2 1
 vac_ota2    ac_ota2 vcmi dc 0 ac 1
 cwo_ota2    out_ota2 0 {cwire}
 
-.nodeset v(out_ota1)=0.85 v(out_ota2)=0.85 v(inp_ota1)=0.30 v(inp_ota2)=0.30
+* Each level starts its operating point from its own target, because at
+* ff, 1.60 V a start at 0.85 V failed to converge at 0.40 V in one sample.
+.param target_level = 0.85
+.nodeset v(out_ota1)={target_level} v(out_ota2)={target_level}
++        v(inp_ota1)=0.35 v(inp_ota2)=0.35
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -68,8 +74,10 @@ let failed = 0
 let gain_least = 1000
 let gain_ota1 = 1000
 let gain_ota2 = 1000
+let gain_loop = 1000
 foreach level 0.40 0.50 0.60 0.70 0.80 0.85 0.90 1.00 1.10 1.20 1.30
-  alter vtarget dc=$level
+  alterparam target_level = $level
+  reset
   op
   foreach ota $otas
     let level_out = v(out_{$ota})
@@ -93,13 +101,17 @@ foreach level 0.40 0.50 0.60 0.70 0.80 0.85 0.90 1.00 1.10 1.20 1.30
     if gain_point < gain_least
       let gain_least = gain_point
     end
+    if ($level >= 0.495) & ($level <= 1.205) & (gain_point < gain_loop)
+      let gain_loop = gain_point
+    end
   end
 end
 
 * Headroom and current at mid output
 * A failed let keeps the old value without a word, so every reading starts
 * from a value that fails.
-alter vtarget dc=0.85
+alterparam target_level = 0.85
+reset
 op
 foreach ota $otas
   let level_out = v(out_{$ota})
@@ -152,6 +164,7 @@ if failed = 0
   echo gain_db = $&gain_least
   echo gain_ota1_db = $&gain_ota1
   echo gain_ota2_db = $&gain_ota2
+  echo gain_loop_db = $&gain_loop
   let pair_mv = 1000 * pair_least
   let tail_mv = 1000 * tail_least
   echo pair_headroom_mv = $&pair_mv

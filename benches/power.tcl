@@ -18,6 +18,7 @@ proc power::deck {header netlist fixture window_start window_end} {
                             @START@ $window_start @END@ $window_end] {* Channel power over one reset conversion
 .include @HEADER@
 .include @NETLIST@
+.param first_transfer = 1
 .include @FIXTURE@
 
 .csparam from_cs = {(first + @START@) * tclk}

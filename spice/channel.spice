@@ -20,9 +20,9 @@ xclock     CLK PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB VDD VSS clockgen
 * ----------------------------------------------------------------------------
 * Loop
 * ----------------------------------------------------------------------------
-xint1      COL TBUS TSEL VREFH VREFL VCMI VCMO V1
+xint1      COL TBUS TSEL VREFH VREFL VCMI VCMO V1 SUM1 SUM1
 +          PH1 PH1D PH2 PH2D D DB RST RSTB IB1 VDD VSS integrator1
-xint2      V1 VREFH VREFL VCMI VCMO V2
+xint2      V1 VREFH VREFL VCMI VCMO V2 SUM2 SUM2
 +          PH1 PH1D PH2 PH2D D DB RST RSTB IB2 VDD VSS integrator2
 xcomp      V2 VCMO PH1 FORCE D DB VDD VSS comparator
 

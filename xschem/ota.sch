@@ -184,3 +184,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CC model=cap_mim_m3_1 W=11
 C {lab_pin.sym} 1000 -130 0 1 {name=l36 lab=CZ}
 C {lab_pin.sym} 1000 -70 0 1 {name=l37 lab=OUT}
 T {about 270 fF, 37 V/us from the 10 uA tail. Bottom plate on OUT, which is driven} 1070 -75 0 0 0.2 0.2 {}
+T {Estimated wiring} 2000 -560 0 0 0.3 0.3 {}
+C {capa.sym} 2000 -450 0 0 {name=CWX m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2000 -480 0 1 {name=l38 lab=X}
+C {lab_pin.sym} 2000 -420 0 1 {name=l39 lab=VSS}
+C {capa.sym} 2200 -450 0 0 {name=CWTAIL m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2200 -480 0 1 {name=l40 lab=TAIL}
+C {lab_pin.sym} 2200 -420 0 1 {name=l41 lab=VSS}
+C {capa.sym} 2000 -250 0 0 {name=CWD1 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2000 -280 0 1 {name=l42 lab=D1}
+C {lab_pin.sym} 2000 -220 0 1 {name=l43 lab=VSS}
+C {capa.sym} 2200 -250 0 0 {name=CWCZ m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 2200 -280 0 1 {name=l44 lab=CZ}
+C {lab_pin.sym} 2200 -220 0 1 {name=l45 lab=VSS}
+T {Drawn lengths of X, TAIL, D1 and CZ at about 0.2 fF/um, dropped from the LVS netlist} 2000 -150 0 0 0.2 0.2 {}

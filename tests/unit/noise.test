@@ -26,7 +26,7 @@ test ktc-100f {kT/C of 100 fF at 85 C is 222 uV rms} -body {
     format %.1f [expr {1e6 * sqrt([noise::ktc 85 100e-15])}]
 } -result 222.4
 
-test ktc-alone {2 kT/C of Cs1 at 85 C gives 73.3 uV at the input} -body {
+test ktc-alone {2 kT/C of 100 fF at 85 C gives 73.3 uV at the input} -body {
     format %.1f [expr {1e6 * [noise::input_referred [expr {2 * [noise::ktc 85 100e-15]}] 0]}]
 } -result 73.3
 
@@ -40,7 +40,7 @@ test factor-of-two {four times the power doubles the result} -body {
 
 test second-weaker {integrator 2 counts for about a fifth of integrator 1} -body {
     format %.3f [expr {[noise::input_referred 0 1.0] / [noise::input_referred 1.0 0]}]
-} -result 0.157
+} -result 0.197
 
 test order {both integrators add in power, in either order} -body {
     set one [noise::input_referred 1.0 2.0]
