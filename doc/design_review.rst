@@ -105,5 +105,95 @@ project now.
        bitout_miss_cycles.
      - Built
 
+   * - R9
+     - Cd2 was one 3.8 um plate and Ci2 two 6.92 um units, so their edge
+       shares differed and c = Cd2 / Ci2 followed the capacitor corner,
+       +0.2 % at tt, +1.7 % with cap high and -2.1 % with cap low against
+       5/32. That moved the 0.65 V error by about -0.3, -0.5 and -0.1 % FS,
+       most of the spread between corners.
+     - Fragile margin
+     - Cs2, Cd2 and Ci2 are 4, 1 and 8 units of one 25 fF MIM. Keeping
+       Cd2 / Ci2 = 5/32 would have needed 32 units in Ci2, and the kit's
+       least MIM (2 um square, about 9 fF) would have made Ci2 near 300 fF.
+       a1 was lowered to 1/5 instead (Cs1 and Ci1 are 2 and 10 units of one
+       40 fF MIM), which gives c = 2 Cd2 / (a1 Cs2) = 5/2 with
+       Cd2 / Cs2 = 1/4. The decimator and its known answers are unchanged.
+     - The coefficients bench steps both integrators and prints a1, a2 and
+       c at every corner, held by the project row loop_c (2.45 to 2.55).
+       The channel error spread between corners is compared in the channel
+       note.
+     - Built
+   * - R10
+     - The stability bench folded the crossing phase into -180 to 180
+       degrees, so a loop crossing 0 dB at -250 degrees read a margin of +70.
+     - Fragile measurement
+     - The margin is 180 degrees plus the unwrapped phase, only phase lead
+       is folded, and a loop whose gain margin is not positive has no
+       margin.
+     - Known-answer loops of +63 and -70 degrees through ngspice in the
+       loop_margin unit tests, and the planted fault miller_on_diode.
+     - Built
+   * - R11
+     - The stability loops carried 5 fF on PLATE where integrator1 had
+       25 fF, and lacked the V1 and V2 wiring, the off reset and DAC
+       switches, the HALF node and any wire estimate inside the OTA,
+       about 2 degrees at tt.
+     - Fragile margin
+     - Every loop is a channel path built from the integrator subcircuits
+       with static phases, broken between the SUM and INN ports that both
+       integrators bring out. The OTA carries wire estimates on X, TAIL, D1
+       and CZ, left out of its LVS view. integrator1 is simulated extracted.
+     - The phase_margin row on the extracted integrator1, in the channel
+       configuration and in the integrator1 configuration.
+     - Built
+   * - R12
+     - For COL from 0.40 to 1.10 V v1 ran from about 0.47 to 1.24 V, and an
+       input offset of 25 to 50 mV took it to 1.26 to 1.275 V, where the OTA
+       had 54.7 dB at ff, 1.60 V, 85 C.
+     - Fragile margin
+     - a1 = 1/5 (R9) narrows the v1 swing by a fifth, and VCMI was raised
+       from 0.30 to 0.35 V, which gives the input pair 40 mV more Vsd at
+       ff, 1.60 V and 2.4 dB more gain over the swing. The channel prints
+       the held extremes of v1 and v2 in every run.
+     - Project rows v1_swing and v2_swing (0.50 to 1.20 V at every corner),
+       ota_gain_loop_swing (60 dB over 0.50 to 1.20 V, 30 samples, at every
+       corner and at ff, 1.60 V) and accuracy_ff_1v60 and zero_ff_1v60.
+     - Built
+
 Finding R8 comes from a second reading of the plan, after the first cut of
-the channel existed.
+the channel existed. Findings R9 to R12 come from a review of the first
+channel's netlists, benches and logic against the specification and the
+plan, which ran one stability deck at tt and computed the rest from the
+kit's MIM model and a behavioural loop.
+
+2. Departures from the plan
+---------------------------
+
+The fixes of R9 and R12 change three values of the plan, listed below. The
+loop equations are unchanged, with c = 5/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Quantity
+     - Plan
+     - Now
+     - Reason
+   * - a1 = Cs1 / Ci1
+     - 1/4 (100 fF / 400 fF)
+     - 1/5 (80 fF / 400 fF)
+     - R9 and R12
+   * - Cs2, Cd2, Ci2
+     - 100, 31.25, 200 fF
+     - 100, 25, 200 fF (4, 1 and 8 units)
+     - R9
+   * - VCMI
+     - 0.30 V
+     - 0.35 V
+     - R12
+
+With a1 = 1/5 the state x1 is held on v1 = VCMO + a1 (0.5 V) x1, within
+VCMO +/- 0.31 V for ideal blocks, and x2 on v2 = VCMO + a1 a2 (0.5 V) x2,
+within VCMO +/- 0.23 V. The input and DAC ratio of integrator1 is exact as
+before, so the full scale and the decimator's weights are unchanged.

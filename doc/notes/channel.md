@@ -34,16 +34,18 @@ output and read 598 uV rms at ss, 85 C, above the 350 uV limit. Above the
 loop bandwidth that node carries the thermal noise of the nulling resistor
 and of the reset-release switch, which never reaches the charge held on Ci1
 when ph2 ends. The estimate now integrates the noise across Ci1 (and Ci2),
-which is the state the loop keeps, and reads 170 uV rms.
+which is the state the loop keeps. It read 170 uV rms with the first
+capacitors and reads 201 uV rms with a1 = 1/5 and Cs1 of 80 fF.
 
 ### 2.3 Phase margin of a broken loop read as met
 
 The planted fault that returns the Miller capacitor to the diode node of the
 first stage read 319 degrees of phase margin, a pass. The continuous phase of
 that loop climbs above 0 degrees, and 180 plus the crossing phase gave a
-number above 180. The stability bench now folds the crossing phase into
--180 to 180 degrees and takes the angle to -1, which reads 14 degrees for
-the fault and leaves the healthy loops unchanged.
+number above 180. The bench then folded the crossing phase into -180 to 180
+degrees, which caught the fault but read a loop crossing at -250 degrees as
++70 (review finding R10). The margin rule of the stability note replaced the
+fold, and the fault now reads 14 degrees or less at every corner.
 
 ### 2.4 Power read without the logic
 
@@ -54,3 +56,27 @@ still printed 91 uW, which missed the OTAs' second stages with integrator 1
 stuck at VDD. The command now copies the fixture with the project root
 written in, and it fails unless RST stays low over the measured conversion
 window. With the logic running the channel draws 142.1 uW at tt.
+
+### 2.5 Capacitor ratios that followed the corner
+
+Cd2 was one 3.8 um plate against Ci2 of two 6.92 um units, so c moved with
+the capacitor corner (review finding R9), and the 0.65 V row read 0.67, 0.76
+and 0.47 % FS at tt, ss and ff. The capacitors of each integrator are now
+built from one unit, with a1 = 1/5 so that c stays 5/2 (Cs2, Cd2 and Ci2 are
+4, 1 and 8 units of 25 fF, Cs1 and Ci1 2 and 10 units of 40 fF). The
+coefficients bench measures c within +0.7 % of 5/2 at every corner. With
+integrator1 extracted the worst error reads 0.78, 0.65 and 0.79 % FS at tt,
+ss and ff (`signoff sim signoff/channel.toml channel`, one corner a run), so
+the spread between corners fell from 0.29 to 0.14 % FS.
+
+### 2.6 Integrator swing at the end of the gain window
+
+The loop needed v1 up to about 1.24 V, and with an input offset up to 1.27 V,
+where the OTA had 54.7 dB at ff, 1.60 V, 85 C (review finding R12). With
+a1 = 1/5 the held levels of v1 run from 0.57 to 1.18 V and those of v2 from
+0.69 to 1.13 V at every corner and at ff, 1.60 V (extracted integrator1).
+VCMI was raised from 0.30 to 0.35 V, which gives the OTA input pair 40 mV
+more Vsd at ff, 1.60 V, and raises the least gain over 0.50 to 1.20 V there
+from 59.5 to 61.7 dB. The channel at ff, 1.60 V converts within 0.81 % FS
+and reads 0.08 LSB at zero, kept as the project rows accuracy_ff_1v60 and
+zero_ff_1v60.

@@ -24,32 +24,37 @@ The device sizes are listed below in micrometres.
 | RZ              | res_high_po   | 0.35 / 12   |    | 13 kOhm       |
 | CC              | cap_mim_m3_1  | 11.5 / 11.5 |    | 270 fF        |
 
+The schematic carries estimated wire capacitors of 5 fF on X and TAIL and
+3 fF on D1 and CZ. They are marked lvs_ignore, so the LVS view that the drawn
+integrator1 is compared with leaves them out, and its extraction carries the
+drawn wiring in their place (about 9, 17 and 8 fF on X, TAIL and D1).
+
 ## 2. Results
 
-The figures below come from the ota_gain and stability benches on the
-schematic. Gain is the least over both OTAs and 11 output levels from 0.40 to
-1.30 V. Headroom is Vsd - Vsd,sat at 0.85 V out. The loop crossing is the
-unity-gain frequency of the return ratio.
+The figures below come from the ota_gain and stability benches with VCMI at
+0.35 V (review finding R12). Gain is the least over both OTAs and 11 output
+levels from 0.40 to 1.30 V, and loop gain the least from 0.50 to 1.20 V,
+the swing that v1 and v2 use in the channel. Headroom is Vsd - Vsd,sat at
+0.85 V out. The phase margin is the least of the six loops of the channel
+stability bench with integrator1 extracted (second layout pass), and the
+crossing is the unity-gain frequency of the return ratio. The gain figures
+are from `make crossings`, the margins from `signoff sim` of the stability
+bench.
 
 | Figure                         | ss, 1.60 V, -20 C         | tt, 1.80 V, 27 C | ff, 1.98 V, 85 C | ff, 1.60 V, 85 C |
 |--------------------------------|---------------------------|------------------|------------------|------------------|
-| Gain (dB)                      | 63.9 to 64.1 (30 samples) | 66.1             | 63.2             | 54.7             |
-| Pair headroom (mV)             | 349 to 364                | 277              | 176              | 119              |
-| Tail headroom (mV)             | 366 to 383                | 660              | 935              | 610              |
-| OTA supply current (uA)        | 32.9 to 36.4              | 35.2             | 36.1             | 35.7             |
-| Least phase margin (deg)       | 83.9                      | 70.7             | 63.3             | 63.8             |
-| Least gain margin (dB)         | 11.6                      | 12.9             | 14.7             | 15.2             |
-| OTA1 transfer crossing (MHz)   | 31.7                      | 31.1             | 29.9             | 27               |
-| OTA2 transfer crossing (MHz)   | 19.8                      | 19.6             | 19.1             | 17               |
-| OTA1 reset crossing (MHz)      | 38.4                      | 39.1             | 38.1             | 35               |
-| Rising slew, OTA1 reset (V/us) | 23.7                      | 30.6             | 39.1             | not run          |
+| Gain (dB)                      | 64.07 to 64.31 (30 samples) | 66.56          | 64.65            | 56.83            |
+| Loop gain (dB)                 | 66.88 to 66.98 (30 samples) | 67.27          | 65.63            | 61.11 to 61.94 (30 samples) |
+| Pair headroom (mV)             | 401                       | 319              | 218              | 160              |
+| Tail headroom (mV)             | 337                       | 618              | 893              | 569              |
+| OTA supply current (uA)        | 34.3                      | 35.2             | 36.1             | 35.6             |
+| Least phase margin (deg)       | 81.7                      | 68.5             | 61.2             | 61.5             |
+| Least gain margin (dB)         | 12.0                      | 13.7             | 15.6             | not run          |
 
-The slew figure is the largest dV/dt of OTA1 in its reset loop for a 0.3 V
-step on INP, taken outside the benches. Averaged from 20 % to 80 % of that
-step it is 16.9 V/us at ss, because the last part of the step settles
-linearly. With passives at the opposite extreme (ss devices with low res and
-cap, ff devices with high res and cap, at 1.98 V and at 1.60 V) the least
-phase margin is 69.7, 76.1 and 76.6 degrees.
+The slew figures of the first cut (23.7, 30.6 and 39.1 V/us at ss, tt and
+ff, largest dV/dt of OTA1 in its reset loop for a 0.3 V step) were taken
+outside the benches with VCMI at 0.30 V and have not been run again. The
+gain margins are those of the schematic channel bench with VCMI at 0.30 V.
 
 ## 3. Failures met
 
@@ -93,14 +98,13 @@ them, and start every reading from a value that fails its check.
 
 ## 4. Open items
 
-At ff, 1.60 V, 85 C the least gain is 54.7 dB, at 1.30 V out. The pair keeps
-only 0.24 V of Vsd there (119 mV above Vsd,sat), and M7 has 0.30 V of Vsd
-against 0.19 V of Vsd,sat. The gain row applies at ss, where the least gain
-over 30 samples is 63.9 dB, so this crossing is listed and not mended.
+At ff, 1.60 V, 85 C the least gain over the whole 0.40 to 1.30 V is 56.8 dB,
+at 1.30 V out, where M7 has too little Vsd. The loop uses 0.57 to 1.18 V at
+that crossing, where the gain is at least 61.1 dB over 30 samples. The
+specification's gain row applies at ss, so the crossing is listed in
+signoff/pending.
 
-The OTA2 transfer loop crosses at 19 to 20 MHz, below the 30 MHz target,
+The OTA2 transfer loop crosses at 19 to 21 MHz, below the 30 MHz target,
 because its feedback factor is near 0.5 (Ci2 of 200 fF against Cs2, Cd2 and
 the INN parasitics). A higher GBW at 35 uA costs phase margin in the reset
-loop, which is the binding case. The reset loops cross at 38 to 44 MHz at
-the three corners.
-
+loop, which is the binding case.
