@@ -64,19 +64,21 @@ the capacitor corner (review finding R9), and the 0.65 V row read 0.67, 0.76
 and 0.47 % FS at tt, ss and ff. The capacitors of each integrator are now
 built from one unit, with a1 = 1/5 so that c stays 5/2 (Cs2, Cd2 and Ci2 are
 4, 1 and 8 units of 25 fF, Cs1 and Ci1 2 and 10 units of 40 fF). The
-coefficients bench measures c within +0.7 % of 5/2 at every corner. With
-integrator1 extracted the worst error reads 0.78, 0.65 and 0.79 % FS at tt,
-ss and ff (`signoff sim signoff/channel.toml channel`, one corner a run), so
-the spread between corners fell from 0.29 to 0.14 % FS.
+coefficients bench measures c within +1.1 % of 5/2 at every corner with
+integrator1 extracted (within +0.4 % on the schematic). The worst error
+reads 0.76, 0.56 and 0.78 % FS at tt, ss and ff (`signoff run
+signoff/channel.toml` in CI, integrator1 extracted), so the spread between
+corners fell from 0.29 to 0.22 % FS.
 
 ### 2.6 Integrator swing at the end of the gain window
 
 The loop needed v1 up to about 1.24 V, and with an input offset up to 1.27 V,
 where the OTA had 54.7 dB at ff, 1.60 V, 85 C (review finding R12). With
-a1 = 1/5 the held levels of v1 run from 0.57 to 1.18 V and those of v2 from
-0.69 to 1.13 V at every corner and at ff, 1.60 V (extracted integrator1).
+a1 = 1/5 the held levels of v1 run from 0.570 to 1.154 V and those of v2
+from 0.679 to 1.102 V at tt, ss and ff (`signoff run signoff/channel.toml`
+in CI, integrator1 extracted).
 VCMI was raised from 0.30 to 0.35 V, which gives the OTA input pair 40 mV
 more Vsd at ff, 1.60 V, and raises the least gain over 0.50 to 1.20 V there
-from 59.5 to 61.7 dB. The channel at ff, 1.60 V converts within 0.81 % FS
-and reads 0.08 LSB at zero, kept as the project rows accuracy_ff_1v60 and
-zero_ff_1v60.
+from 59.5 to 61.7 dB. The channel at ff, 1.60 V converts within 0.75 % FS
+and reads 0 LSB at zero in the same run, kept as the project rows
+accuracy_ff_1v60 and zero_ff_1v60.

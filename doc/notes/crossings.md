@@ -170,6 +170,28 @@ and is compared here with the 100 mV that the OTA devices are held to.
 Both outputs stay within 1.2 % of 5 uA at every corner. The worst crossing is
 ff_1v60, where the mirror devices sit 22 mV above Vdsat (section 3.4).
 
+### 2.7 Integrators and channel
+
+The stability and coefficients benches were run once at each crossing with
+integrator1 extracted (second layout pass), through a copy of
+benches/crossings.toml that adds integrator1's layout and those benches.
+The channel was converted at ff_rc_high in the same way, at 10 MHz. At
+ff_1v60 the channel is a project row of CI (accuracy_ff_1v60 and
+zero_ff_1v60), which reads 0.75 % FS and 0 LSB. The figures are listed
+below.
+
+| Corner     | OTA1 reset margin (deg) | OTA2 reset margin (deg) | c     | Channel error (% FS), zero (LSB) |
+|------------|-------------------------|-------------------------|-------|----------------------------------|
+| ss_1v98    | 75.05                   | 81.46                   | 2.517 | not run                          |
+| ff_1v60    | 61.47                   | 66.83                   | 2.522 | 0.75, 0 (CI row)                 |
+| ss_rc_low  | 67.72                   | 70.30                   | 2.521 | not run                          |
+| ff_rc_high | 73.36                   | 80.14                   | 2.582 | 0.81, 0                          |
+
+OTA1 in reset is the least loop at every crossing, and no crossing is below
+the ff corner's 61.2 deg. The coefficient c reads 2.582 at ff_rc_high,
+outside the 2.45 to 2.55 of the project row loop_c, which holds at the
+three corners (section 3.6).
+
 ## 3. Misses and open items
 
 ### 3.1 OTA gain at ff_1v60
@@ -222,6 +244,18 @@ is lower there. No budget applies.
 The comparator was not run with mismatch at the crossings, and no bench was
 run at ss with 85 C or at ff with -20 C, apart from the clock generator run
 of section 2.5.
+
+### 3.6 Coefficient reading at ff_rc_high
+
+With integrator1 extracted the coefficients bench reads c = 2.582 at
+ff_rc_high. Its input steps give a1 = 0.1952 while its DAC steps give
+0.1999, and a2 reads 0.486, although integrator2 is a schematic here and
+reads 0.497 at the same corner when integrator1 is a schematic too. The
+held levels are flat from 0.2 to 0.45 of each ph1, so the readings are not
+cut short by settling. The cause is not found yet. The channel converts
+within 0.81 % FS and reads 0 LSB at zero at that crossing, so the loop
+itself is not upset. The reading stands in signoff/pending as
+crossing_loop_c_ff_rc_high.
 
 ## 4. Agreement with earlier figures
 
