@@ -10,7 +10,7 @@ BUILD      := build
 LEAF_CELLS := bias ota tgate input_mux comparator clockgen
 LEAF_SPICE := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all xschem lvs-views layout layout-png logic test test-unit test-logic logic-power convert clean
+.PHONY: all xschem lvs-views layout layout-png logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
 
 all: xschem lvs-views layout logic
 
@@ -81,6 +81,14 @@ $(BUILD)/logic/column_logic.vvp: $(LOGIC_RTL)
 logic-power:
 	tclsh benches/logic_power.tcl $(BUILD)/logic_power
 
+# Stock OpenROAD flow of the logic in build/flow, and the power of one row
+# on its routed netlist
+flow:
+	tclsh flow/flow.tcl
+
+logic-power-routed:
+	tclsh benches/logic_power_routed.tcl $(BUILD)/flow $(BUILD)/flow_power
+
 # ----------------------------------------------------------------------------
 # Tests and the main conversion
 # ----------------------------------------------------------------------------
@@ -96,6 +104,24 @@ test-logic:
 # One channel conversion of four rows at the typical corner
 convert: all
 	signoff sim signoff/channel.toml channel --corner tt
+
+# Model parameters, agreement at mid-scale and INL at the slow corner
+model: all
+	signoff sim signoff/channel.toml model --corner ss
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# The plots read the run folders of a whole `signoff run signoff/channel.toml`.
+# matplotlib comes from PyPI into a virtual environment under build.
+PLOT_ENV := $(BUILD)/plotenv
+
+plots:
+	@test -d $(BUILD)/signoff/channel/spec || { echo "run signoff run signoff/channel.toml first"; exit 1; }
+	test -x $(PLOT_ENV)/bin/python || python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(PLOT_ENV)/bin/pip install -q matplotlib
+	$(PLOT_ENV)/bin/python doc/plots.py $(BUILD)/signoff/channel/spec doc
 
 # ----------------------------------------------------------------------------
 # Crossings

@@ -153,15 +153,9 @@ if abs(span - 1) > 0.01
   let failed = 1
 end
 
-* Levels after cycle 3 near VCMO + 0.06 V and + 0.075 V, or the reset did
-* not take
 let released = 4.4 * tclk_cs
 meas tran start1 find v(V1) at=$&released
 meas tran start2 find v(V2) at=$&released
-if (abs(start1 - 0.91) > 0.05) | (abs(start2 - 0.925) > 0.05)
-  echo coefficients: an integrator did not reset to VCMO
-  let failed = 1
-end
 
 let a1     = ((steps1[0] + steps1[1]) - (steps1[2] + steps1[3])) / (2 * (high_cs - low_cs))
 let a1_dac = ((steps1[1] - steps1[0]) + (steps1[3] - steps1[2])) / (2 * span)
@@ -170,6 +164,26 @@ let k2     = ((steps2[1] - steps2[0]) + (steps2[3] - steps2[2])) / (4 * span)
 let c      = 2 * k2 / (a1_dac * a2)
 let c_error = 100 * (c / 2.5 - 1)
 
+* Offsets for the model. The inputs and decisions of the four steps average
+* to the reference mid-point and to zero, so each mean step is the offset
+* that every transfer adds.
+let offset1 = (steps1[0] + steps1[1] + steps1[2] + steps1[3]) / 4
+let offset2 = (steps2[0] + steps2[1] + steps2[2] + steps2[3]) / 4
+
+* Levels left by the reset, from the first step of cycle 3, which takes the
+* low input and d = -1
+meas tran cmo avg v(VCMO) from=$&window_start to=$&window_end
+let mid    = (refh + refl) / 2
+let reset1 = start1 - cmo - (a1 * (low_cs - mid) - a1_dac * (refl - mid) + offset1)
+let reset2 = start2 - cmo - (a2 * dvl_cs + k2 * span + offset2)
+
+* The check uses the measured ratios, so that a wrong capacitor reads as a
+* wrong coefficient and not as a failed reset.
+if (abs(reset1) > 0.05) | (abs(reset2) > 0.05)
+  echo coefficients: an integrator did not reset to VCMO
+  let failed = 1
+end
+
 if failed = 0
   echo a1 = $&a1
   echo a1_dac = $&a1_dac
@@ -177,6 +191,11 @@ if failed = 0
   echo cd2_ratio = $&k2
   echo c = $&c
   echo c_error_pct = $&c_error
+  echo offset1_v = $&offset1
+  echo offset2_v = $&offset2
+  echo reset1_v = $&reset1
+  echo reset2_v = $&reset2
+  echo span_v = $&span
 else
   echo coefficients: no coefficient printed
 end

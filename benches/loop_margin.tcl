@@ -214,9 +214,18 @@ proc loop_margin::report {folder loops} {
     foreach loop $loops {
         set path [file join $folder loop_$loop.txt]
         set rows [read_loop $path]
-        if {[catch {margins [response $rows]} result]} {
+        set curve [response $rows]
+        if {[catch {margins $curve} result]} {
             error "$loop: $result"
         }
+
+        # loop gain and phase kept for the datasheet plot
+        set table [open [file join $folder response_$loop.txt] w]
+        puts $table "frequency_hz gain_db phase_deg"
+        foreach point $curve {
+            puts $table [format "%.6g %.4f %.3f" {*}$point]
+        }
+        close $table
         lappend results $loop $result
     }
 

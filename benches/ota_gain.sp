@@ -75,6 +75,8 @@ let gain_least = 1000
 let gain_ota1 = 1000
 let gain_ota2 = 1000
 let gain_loop = 1000
+let loop_ota1 = 1000
+let loop_ota2 = 1000
 foreach level 0.40 0.50 0.60 0.70 0.80 0.85 0.90 1.00 1.10 1.20 1.30
   alterparam target_level = $level
   reset
@@ -103,6 +105,10 @@ foreach level 0.40 0.50 0.60 0.70 0.80 0.85 0.90 1.00 1.10 1.20 1.30
     end
     if ($level >= 0.495) & ($level <= 1.205) & (gain_point < gain_loop)
       let gain_loop = gain_point
+    end
+    let loop_before = loop_{$ota}
+    if ($level >= 0.495) & ($level <= 1.205) & (gain_point < loop_before)
+      let loop_{$ota} = gain_point
     end
   end
 end
@@ -165,6 +171,8 @@ if failed = 0
   echo gain_ota1_db = $&gain_ota1
   echo gain_ota2_db = $&gain_ota2
   echo gain_loop_db = $&gain_loop
+  echo gain_loop_ota1_db = $&loop_ota1
+  echo gain_loop_ota2_db = $&loop_ota2
   let pair_mv = 1000 * pair_least
   let tail_mv = 1000 * tail_least
   echo pair_headroom_mv = $&pair_mv

@@ -8,6 +8,8 @@
 # The bench references, IBIAS and CLK sit on rails of their own and are not
 # counted. The logic's share comes from its synthesised netlist.
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval power {
     variable window_start 10
     variable window_end   60
@@ -86,15 +88,10 @@ proc power::main {} {
             error "$name is not set"
         }
     }
-    # ngspice leaves $ROOT in the co-simulation path as it is, so the fixture
-    # is copied with the project root written in.
-    set source [open benches/channel_fixture.spice r]
-    set fixture_text [string map [list {$ROOT} [pwd]] [read $source]]
-    close $source
+    # The fixture is copied in with the project root written into the
+    # co-simulation path, and integrator1 comes from the netlist, extracted.
     set fixture [file join $env(SIGNOFF_DIR) channel_fixture.spice]
-    set channel [open $fixture w]
-    puts -nonewline $channel $fixture_text
-    close $channel
+    deck::write $fixture [deck::inline benches/channel_fixture.spice [pwd] {spice/integrator1.spice}]
 
     set text [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $window_start $window_end]
     set text [string map [list @vdd_value@ $env(SIGNOFF_VDD)] $text]

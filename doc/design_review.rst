@@ -61,8 +61,9 @@ project now.
      - Serious
      - The model command converts 0.375 V on transistors at its corner and
        steps both integrators for a1, a2 and c.
-     - model_agreement at tt, ss and ff.
-     - Open, the model is not built yet
+     - model_agreement at tt, ss and ff, with the block benches of the
+       model command at the same corner.
+     - Built
    * - R5
      - The forced first decision reached the decimator only. A latch giving
        -1 there moves the code by 68 LSB.
@@ -159,12 +160,54 @@ project now.
        ota_gain_loop_swing (60 dB over 0.50 to 1.20 V, 30 samples, at every
        corner and at ff, 1.60 V) and accuracy_ff_1v60 and zero_ff_1v60.
      - Built
+   * - R13
+     - The coefficients bench held the first level after reset to the
+       designed first step. With Cd2 at half its unit, v2 came out 60 mV
+       low, the bench printed no coefficient, and the model command stopped
+       without a figure, so the INL row could not catch the wrong capacitor.
+     - Fragile measurement
+     - The reset check subtracts the first step computed from the measured
+       ratios, so a wrong capacitor reads as a wrong coefficient.
+     - The planted fault cd2_half_unit, which must fail the INL row.
+     - Built
+   * - R14
+     - The ideal loop meets x2 = 0 exactly in some cycles. Without a leak
+       the comparator's tie follows floating-point rounding, and a 0.65 V
+       row reads A3 = 56594 or 56584 depending on how its input is written.
+     - Minor
+     - The model's default OTA gain (200 dB) decides every tie, and the
+       logic testbench's reference loop carries the same leak.
+     - Known answers 56584, 30419 and 32617 in the model testbench of the
+       logic bench.
+     - Built
+   * - R15
+     - The comparator bench prints a trip point even from a search that did
+       not bracket a decision, which a model would take as its offset.
+     - Fragile measurement
+     - The model command takes the trip point only with a decision time
+       below 100 ns.
+     - Unit test parameters-undecided of the model command.
+     - Built
+   * - R16
+     - The flow's first constraints gave d the comparator's 20 ns limit at
+       the 20 MHz stretch clock. d is taken on the falling edge, 25 ns after
+       the launch, and the path through the A3 adder takes 10.6 ns at the
+       slow corner, so setup missed by 5.8 ns.
+     - Serious
+     - The 20 ns limit belongs to the 10 MHz clock. At 20 MHz every phase
+       is halved, and d is constrained to arrive within 10 ns, against
+       1.67 ns measured at ss over 30 samples.
+     - The flow bench, slack_slow and slack_fast with both CLK edges timed
+       and a 5 % derate.
+     - Built
 
 Finding R8 comes from a second reading of the plan, after the first cut of
 the channel existed. Findings R9 to R12 come from a review of the first
 channel's netlists, benches and logic against the specification and the
 plan, which ran one stability deck at tt and computed the rest from the
-kit's MIM model and a behavioural loop.
+kit's MIM model and a behavioural loop. Findings R13 to R16 come from
+building the model command, the logic testbench and the flow, with the
+planted faults run against them.
 
 2. Departures from the plan
 ---------------------------

@@ -4,10 +4,18 @@
 # ============================================================================
 #
 # Usage: tclsh tests/logic/run.tcl ?OUTDIR? ?RTLDIR?
-# Run from the project root. OUTDIR defaults to build/logic/tests and RTLDIR
-# to rtl. The last two lines are the figures failures and unknown_outputs.
+# Run from the project root. OUTDIR defaults to $SIGNOFF_DIR/tests when
+# signoff runs the script as its logic bench, and to build/logic/tests
+# otherwise. RTLDIR defaults to rtl. The last two lines are the figures
+# failures and unknown_outputs.
 
-set out_dir [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/logic/tests"}]
+if {[llength $argv] > 0} {
+    set out_dir [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set out_dir [file join $env(SIGNOFF_DIR) tests]
+} else {
+    set out_dir build/logic/tests
+}
 set rtl_dir [expr {[llength $argv] > 1 ? [lindex $argv 1] : "rtl"}]
 set tb_dir  tests/logic
 
@@ -23,6 +31,7 @@ set benches [list \
     sequence_tb  [concat $logic_rtl     $tb_dir/reference.sv $tb_dir/sequence_tb.sv] \
     reset_tb     [concat $logic_rtl     $tb_dir/reset_tb.sv] \
     code_tb      [concat $decimator_rtl $tb_dir/reference.sv $tb_dir/code_tb.sv] \
+    model_tb     [concat $logic_rtl     model/channel_model.sv $tb_dir/reference.sv $tb_dir/model_tb.sv] \
 ]
 
 # ----------------------------------------------------------------------------
@@ -50,16 +59,9 @@ proc write_file {path text} {
     close $channel
 }
 
-# ----------------------------------------------------------------------------
-# Compile, run and tally
-# ----------------------------------------------------------------------------
-
-file mkdir $out_dir
-set failures 0
-set unknowns 0
-set broken   0
-
-foreach {bench sources} $benches {
+# Compiles and runs one bench. Returns its failures, its unknown outputs and
+# whether its exit status agrees with them, or an empty list without a tally.
+proc run_bench {bench sources out_dir tb_dir} {
     set vvp $out_dir/$bench.vvp
     set log $out_dir/$bench.log
     file delete -force $vvp $log
@@ -69,8 +71,7 @@ foreach {bench sources} $benches {
     if {$status != 0 || ![file exists $vvp]} {
         write_file $log $output
         puts "FAIL: $bench does not compile (see $log)"
-        incr broken
-        continue
+        return {}
     }
 
     lassign [run_command vvp -n $vvp] status output
@@ -89,16 +90,44 @@ foreach {bench sources} $benches {
     }
     if {$verdict eq "" || $tally eq ""} {
         puts "FAIL: $bench gave no verdict (exit $status, see $log)"
-        incr broken
-        continue
+        return {}
     }
 
     puts $verdict
     lassign $tally bench_failures bench_unknowns
-    incr failures $bench_failures
-    incr unknowns $bench_unknowns
     if {($status == 0) != ($bench_failures == 0) || [string match FAIL:* $verdict] != ($bench_failures > 0)} {
         puts "FAIL: $bench exit status $status disagrees with its tally"
+        return [list $bench_failures $bench_unknowns 0]
+    }
+    return [list $bench_failures $bench_unknowns 1]
+}
+
+# ----------------------------------------------------------------------------
+# Compile, run and tally
+# ----------------------------------------------------------------------------
+
+set failures 0
+set unknowns 0
+set broken   0
+
+# A Tcl error, such as an output folder that cannot be written, breaks only
+# the bench it met, so the figures are still printed.
+foreach {bench sources} $benches {
+    if {[catch {
+        file mkdir $out_dir
+        run_bench $bench $sources $out_dir $tb_dir
+    } result]} {
+        puts "FAIL: $bench stopped the script ([lindex [split $result "\n"] 0])"
+        set result {}
+    }
+    if {[llength $result] != 3} {
+        incr broken
+        continue
+    }
+    lassign $result bench_failures bench_unknowns agrees
+    incr failures $bench_failures
+    incr unknowns $bench_unknowns
+    if {!$agrees} {
         incr broken
     }
 }

@@ -1,0 +1,65 @@
+# ============================================================================
+# constraint.sdc  Timing constraints of column_logic
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+# 20 MHz is the stretch clock, so the 10 MHz row timing holds with it. The
+# falling-edge registers (a1, a2, a3, bitout, force_d) make every path
+# between them and the rising-edge registers a half-period (25 ns) path.
+create_clock -name clk -period 50.0 [get_ports clk]
+
+set_clock_uncertainty -setup 0.50 [get_clocks clk]  ;# sensor clock jitter and duty-cycle error
+set_clock_uncertainty -hold  0.10 [get_clocks clk]  ;# skew to the row logic and the comparator
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]  ;# column clock buffer
+
+# ----------------------------------------------------------------------------
+# Derate
+# ----------------------------------------------------------------------------
+
+set_timing_derate -early 0.95  ;# on-chip variation, cells and nets
+set_timing_derate -late  1.05
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+set row_inputs [get_ports {start test bits}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $row_inputs
+set_input_delay -clock clk -max 10.0 $row_inputs  ;# row logic register and the row line across the array
+set_input_delay -clock clk -min 0.3  $row_inputs  ;# clock to output of the row logic at the fast corner
+
+# d is launched by the comparator latch after the rising edge and taken on
+# the falling edge, half a period later. The comparator's 20 ns limit is set
+# at 10 MHz, where ph1 lasts 50 ns. At the 20 MHz stretch clock every phase
+# is halved, and so is the decision budget. The comparator reads 1.67 ns at
+# 1 mV beyond its trip point (ss, worst of 30 samples).
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports d]
+set_input_delay -clock clk -max 10.0 [get_ports d]  ;# half the 10 MHz decision limit
+set_input_delay -clock clk -min 0.5  [get_ports d]  ;# fastest decision, 0.67 ns at ff
+
+# reset_n is released by the row logic on the rising edge, so its recovery
+# and removal are timed like the other row inputs.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports reset_n]
+set_input_delay -clock clk -max 10.0 [get_ports reset_n]  ;# row logic register and the row line
+set_input_delay -clock clk -min 0.3  [get_ports reset_n]  ;# clock to output of the row logic at the fast corner
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+
+# Switch drivers of the column: the integrator reset, the comparator preset
+# and the test input select.
+set switch_outputs [get_ports {rst rst_n force_d tsel}]
+set_load 0.010 $switch_outputs                        ;# one driver input and its wire
+set_output_delay -clock clk -max 5.0 $switch_outputs  ;# driver delay and switch settling before the next edge
+set_output_delay -clock clk -min 0.0 $switch_outputs  ;# the drivers hold no state
+
+# Column readout: code, valid and bitout, with a3 for the benches
+set readout_outputs [get_ports {code[*] valid bitout a3[*]}]
+set_load 0.020 $readout_outputs                         ;# column readout bus
+set_output_delay -clock clk -max 10.0 $readout_outputs  ;# bus settling and the readout latch setup
+set_output_delay -clock clk -min 0.0  $readout_outputs  ;# readout latch hold

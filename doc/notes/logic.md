@@ -80,6 +80,29 @@ gating must then be carried through the flow and leaves those registers
 unknown under d_cosim until RESET_N falls. Writing the A3 increment as
 2 A2 + 7 A1 + 5 b read 48.3 uW, too small a saving to keep.
 
+#### 2.6.1 Routed netlist
+
+The same row was run on the routed netlist of the flow (section 3), with the
+extracted SPEF and the built clock tree, at typical, 1.8 V and 10 MHz
+(`make flow logic-power-routed`, 2026-12-22). It reads 56.72 uW, so the
+40 uW budget of the plan is not met, by 16.7 uW. The column still draws
+200.0 uW with it (143.31 uW of analog from the power command at tt), within
+the specification's 360 uW.
+
+The share of each group is compared below with the synthesised netlist.
+
+| Group         | Synthesised (uW) | Routed (uW) |
+|---------------|------------------|-------------|
+| Sequential    | 29.84            | 29.22       |
+| Combinational | 14.00            | 15.18       |
+| Clock         | 4.91             | 12.32       |
+| Total         | 48.75            | 56.72       |
+
+The clock share holds the tree of clkbuf_2 and clkbuf_4 and the routed clock
+wires. The stock clock tree (clkbuf_16 and dummy loads) read 80.59 uW in
+total with the first constraints. The power command keeps the synthesised
+figure, because it runs at every sign-off and the flow takes three minutes.
+
 ### 2.7 ABC hang in CI
 
 Run from a clean clone with no TERM set, as CI runs it, yosys-abc hung at
@@ -87,3 +110,66 @@ its first mapping step. Its TMPDIR was a folder deep inside the run folder,
 and ABC hangs where TERM is unset and TMPDIR is long. ABC now gets a short
 scratch folder under /tmp, removed when the script ends, and Yosys runs under
 a 600 s time-out so that a hang fails the power command.
+
+### 2.8 Setup miss of d at the stretch clock
+
+The first constraints gave d the comparator's whole 20 ns limit after the
+rising CLK edge, and d is taken on the falling edge. At 20 MHz that left 5 ns
+for the path from d through the A1 + b term, the step and the A3 adder,
+which takes 10.6 ns at ss, 1.60 V, 100 C, so the slow corner read -5.827 ns
+and timing repair could not close it. The 20 ns limit belongs to the 10 MHz
+clock, whose ph1 lasts 50 ns. At the 20 MHz stretch clock every phase is
+halved, and d now gets half the limit, 10 ns, against 1.67 ns measured at ss
+in the comparator bench (worst of 30 samples). The slow corner then reads
++1.112 ns of setup slack and +0.364 ns of hold slack. The RTL is unchanged.
+
+## 3. Place and route
+
+column_logic is placed and routed by the stock OpenROAD-flow-scripts flow for
+sky130hd, configured by flow/config.mk and flow/constraint.sdc. The command
+`tclsh flow/flow.tcl`, from the project root, runs synthesis, floorplan,
+placement, clock tree, global and detailed routing and finish, each stage
+under a time-out. The run folder is $SIGNOFF_DIR when it is set and build/flow
+otherwise. Synthesis reads the RTL with read_slang. The flow repairs at the
+slow and fast corners together, with a hold margin of 0.1 ns, and the clock
+tree is built from clkbuf_2 and clkbuf_4 without dummy loads. The flow's
+`make lvs` target fails as installed and is not used.
+
+### 3.1 Constraints
+
+CLK is constrained at 20 MHz, the stretch clock, so the 10 MHz timing holds
+with it. Paths between rising- and falling-edge registers are timed as
+half-period paths and appear in the timing reports. Every port delay counts
+from the rising edge at the CLK port, so the SDC need not be read again once
+the tree is built. The 5 % derate, early and late, is part of the SDC.
+
+The port budgets are listed below.
+
+| Ports                     | Delay, min to max (ns) | Load (fF) | Source or destination                 |
+|---------------------------|------------------------|-----------|---------------------------------------|
+| start, test, bits         | 0.3 to 10              |           | row logic                             |
+| reset_n                   | 0.3 to 10              |           | row logic, recovery and removal timed |
+| d                         | 0.5 to 10              |           | comparator, taken on the falling edge |
+| rst, rst_n, force_d, tsel | 0 to 5                 | 10        | switch drivers of the column          |
+| code, valid, bitout, a3   | 0 to 10                | 20        | column readout                        |
+
+### 3.2 Figures
+
+The script prints three figures for the channel sign-off. The figure
+violations is the number of markers in the detailed router's last DRC
+report plus the nets that check_antennas finds in 6_final.odb. Each slack is
+the worse of the setup and hold slack (recovery and removal included), timed
+with the corner's Liberty file alone in OpenSTA on 6_final.v and 6_final.spef
+with the SDC and propagated clocks. The SPEF is the flow's one extraction with nominal rules,
+used at both corners. The timing reports are timing_slow.log and
+timing_fast.log in the run folder.
+
+The results of the configuration in flow/ are listed below (`make flow`,
+2026-12-22, the run that the power of section 2.6.1 was read from).
+
+| Figure                              | Value                              |
+|-------------------------------------|------------------------------------|
+| violations                          | 0                                  |
+| slack_slow_ns (ss_100C_1v60)        | 0.364, hold (setup 1.112)          |
+| slack_fast_ns (ff_n40C_1v95)        | 0.193, hold (setup 10.831)         |
+| Run time, one core                  | 2 min 53 s wall, 174 s CPU         |
