@@ -40,27 +40,6 @@ echo "reset_mean_v = $&reset_mean"
 }]
 }
 
-# The figure lines of a tool's output, as a dictionary
-proc power::figures {text names} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        foreach name $names {
-            if {[regexp "^$name = (\\S+)\$" [string trim $line] -> value]} {
-                if {![string is double -strict $value]} {
-                    error "$name is not a number: $value"
-                }
-                dict set figures $name $value
-            }
-        }
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no $name in the output"
-        }
-    }
-    return $figures
-}
-
 # The integrators leave reset for the conversion, so RST sits low over the
 # whole window. A logic that did not start leaves it near VDD/2 or VDD.
 proc power::logic_ran {reset_mean_v vdd} {
@@ -103,7 +82,7 @@ proc power::main {} {
     if {[catch {exec ngspice -b $path 2>@1} output]} {
         error "ngspice failed: [string range $output end-400 end]"
     }
-    set figures [figures $output {analog_uw reset_mean_v}]
+    set figures [deck::figures $output {analog_uw reset_mean_v}]
     logic_ran [dict get $figures reset_mean_v] $env(SIGNOFF_VDD)
     set analog [dict get $figures analog_uw]
 
@@ -111,7 +90,7 @@ proc power::main {} {
     if {[catch {exec tclsh benches/logic_power.tcl $logic_dir 2>@1} output]} {
         error "logic power failed: [string range $output end-400 end]"
     }
-    set logic [dict get [figures $output logic_uw] logic_uw]
+    set logic [dict get [deck::figures $output logic_uw] logic_uw]
 
     puts [format "analog_uw = %.2f" $analog]
     puts [format "logic_uw = %.2f" $logic]

@@ -3,11 +3,19 @@
 # run.tcl  Icarus testbenches of the column logic
 # ============================================================================
 #
-# Usage: tclsh tests/logic/run.tcl ?OUTDIR? ?RTLDIR?
+# Usage: tclsh tests/logic/run.tcl ?-bench? ?OUTDIR? ?RTLDIR?
 # Run from the project root. OUTDIR defaults to $SIGNOFF_DIR/tests when
 # signoff runs the script as its logic bench, and to build/logic/tests
 # otherwise. RTLDIR defaults to rtl. The last two lines are the figures
-# failures and unknown_outputs.
+# failures and unknown_outputs. The exit status is 1 on any failure, or with
+# -bench, as signoff's logic bench runs it, only when a testbench could not
+# run, so that failed checks reach signoff as figures.
+
+set bench_mode 0
+if {[lindex $argv 0] eq "-bench"} {
+    set bench_mode 1
+    set argv [lrange $argv 1 end]
+}
 
 if {[llength $argv] > 0} {
     set out_dir [lindex $argv 0]
@@ -145,4 +153,7 @@ if {$broken > 0} {
 
 puts "failures = $failures"
 puts "unknown_outputs = $unknowns"
+if {$bench_mode} {
+    exit [expr {$broken > 0}]
+}
 exit [expr {$failures > 0 || $unknowns > 0}]

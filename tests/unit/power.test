@@ -13,7 +13,7 @@ test sum {analog and logic add} -body {
 } -result 262.75
 
 test parse {figures are read from a log among other lines} -body {
-    power::figures "Note: x\nanalog_uw = 251.3\nother = 4" analog_uw
+    deck::figures "Note: x\nanalog_uw = 251.3\nother = 4" analog_uw
 } -result {analog_uw 251.3}
 
 test sign {a supply current of the wrong sign fails} -body {
@@ -21,11 +21,11 @@ test sign {a supply current of the wrong sign fails} -body {
 } -returnCodes error -match glob -result {implausible power*}
 
 test missing {a log without the figure fails} -body {
-    power::figures "analog = 251.3" analog_uw
+    deck::figures "analog = 251.3" analog_uw
 } -returnCodes error -result {no analog_uw in the output}
 
 test garbled {a garbled figure fails} -body {
-    power::figures "logic_uw = 1.2.3" logic_uw
+    deck::figures "logic_uw = 1.2.3" logic_uw
 } -returnCodes error -result {logic_uw is not a number: 1.2.3}
 
 test logic-ran {RST low over the window passes} -body {

@@ -1,0 +1,449 @@
+..  ==========================================================================
+..  datasheet.rst  Roundel-column channel datasheet
+..  ==========================================================================
+
+Roundel-column column ADC channel
+=================================
+
+1. Function
+-----------
+
+Roundel-column is one column of a column-parallel ADC for a CMOS image
+sensor, on SKY130A at 1.8 V. A second-order incremental delta-sigma
+modulator converts the pixel's reset level and then its signal level, 64
+clock cycles each. A cascade-of-integrators decimator accumulates the reset
+conversion with negative sign and the signal conversion with positive sign,
+so the 10-bit code is reset minus signal (digital correlated double
+sampling). The offsets of both integrators and of the comparator are the same
+in both conversions and cancel in the code without trim. A row takes 143
+clock cycles, 14.3 us at 10 MHz.
+
+The loop is, in normalised form with u = (V_in - 0.75 V) / 0.5 V and
+d = +1 or -1::
+
+    x1[k+1] = x1[k] + u - d[k]
+    x2[k+1] = x2[k] + x1[k] - c d[k]        c = 5/2
+    d[k]    = sign(x2[k]), forced to +1 in the first cycle of a conversion
+
+and the decimator forms every increment from its values before the edge::
+
+    A3 += s (2 (A2 + A1) + 5 (A1 + b))      b = 1 for d = -1, s = -1 then +1
+    A2 += A1
+    A1 += b
+
+After the signal conversion A3 holds 43680 (u_reset - u_signal), and
+CODE = A3 / 64 rounded and held within 0 to 1023. Full scale is 0.750 V of
+reset minus signal, so 1 LSB is 0.732 mV.
+
+The channel contains the blocks below.
+
+.. code-block:: text
+
+    COL  --+                      VREFH VREFL             VCMO
+    TBUS --+-- input_mux --[Cs1]--+--[ota/Ci1]-- v1 --[Cs2, Cd2]--[ota/Ci2]-- v2 --> comparator --> d
+              (TEST)              |               integrator2                        (StrongARM, SR)  |
+                          VCMI 0.35 V   integrator1                                                   |
+    CLK --------> clockgen --> ph1 ph1d ph2 ph2d to every switch                                      |
+    IBIAS 10 uA --> bias (cascode mirrors) --> both OTAs                                              |
+    START TEST BITS RESET_N --> column_ctrl --> rst, rst_n, force, tsel     decimator <---------------+
+                                                                           --> CODE[9:0] VALID BITOUT
+
+The capacitors of each integrator come from one MIM unit, listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 20 36
+
+   * - Capacitor
+     - Units
+     - Unit
+     - Ratio
+   * - Cs1, Ci1
+     - 2, 10
+     - 40 fF
+     - a1 = 1/5
+   * - Cs2, Cd2, Ci2
+     - 4, 1, 8
+     - 25 fF
+     - a2 = 1/2, Cd2 / Ci2 = 1/8, c = 2 Cd2 / (a1 Cs2) = 5/2
+
+2. Pins
+-------
+
+The channel has the pins below. The references, IBIAS and CLK come from
+outside the column and are not counted in its power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 22 48
+
+   * - Pin
+     - Type
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.60 to 1.98 V
+     - one supply for analog and logic
+   * - COL
+     - analog in
+     - 0.40 to 1.10 V
+     - column line from the pixel source follower
+   * - TBUS
+     - analog in
+     - 0.40 to 1.10 V
+     - tester-driven test bus
+   * - VREFH, VREFL
+     - reference
+     - 1.25 V, 0.25 V
+     - DAC levels
+   * - VCMI
+     - reference
+     - 0.35 V
+     - OTA input common mode
+   * - VCMO
+     - reference
+     - 0.85 V
+     - integrator reset level and comparator threshold
+   * - IBIAS
+     - current in
+     - 10 uA
+     - bias reference
+   * - CLK
+     - digital in
+     - 10 MHz (20 MHz)
+     - modulator clock, ph1 is its high half
+   * - START
+     - digital in
+     - one cycle high
+     - starts a row, at most once in 143 cycles
+   * - TEST, BITS
+     - digital in
+     - sampled at START
+     - select TBUS, and the raw stream on BITOUT
+   * - RESET_N
+     - digital in
+     - low resets
+     - asynchronous, released away from a CLK edge
+   * - CODE[9:0]
+     - digital out
+     - 0 to 1023
+     - reset minus signal, saturated
+   * - VALID
+     - digital out
+     - one cycle high
+     - CODE is new
+   * - BITOUT
+     - digital out
+     - d each cycle
+     - raw comparator stream while BITS is latched
+
+3. Row timing
+-------------
+
+A row is counted in CLK cycles from cycle 0, the first rising edge that
+samples START high, as the following table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Cycles
+     - Count
+     - Action
+   * - 0 to 1
+     - 2
+     - integrators reset, A3 cleared
+   * - 2 to 65
+     - 64
+     - reset conversion, s = -1, decision 2 forced to +1
+   * - 66 to 77
+     - 12
+     - pixel transfer and column settling, integrators reset in 76 and 77
+   * - 78 to 141
+     - 64
+     - signal conversion, s = +1, decision 78 forced to +1
+   * - 142
+     - 1
+     - CODE loaded, VALID high
+
+START may come again from cycle 143 on. An earlier START restarts the row,
+and the aborted row gives no VALID. The comparator decides on the rising CLK
+edge, and the decimator takes d on the falling edge.
+
+4. Electrical characteristics
+-----------------------------
+
+The figures below come from `.ci/run` in a fresh clone on 2026-12-22 at
+commit a5c7a67 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
+ss (1.60 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
+Minimum and maximum are taken over the corners or the mismatch samples that
+the condition names, and typical is tt. The source says what was simulated:
+"extracted" is integrator1 from its layout with the other cells as
+schematics with estimated wire loads, "schematic" has every cell as a
+schematic, "model" is the real-number model with parameters from the block
+benches at that corner, and "routed" is the logic after the OpenROAD flow.
+The conversion rows are measured with the logic running in Icarus beside
+the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 8 8 8 9 15
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Resolution
+     -
+     -
+     - 10
+     -
+     - bit
+     - design
+   * - Full scale, reset minus signal
+     - VREFH - VREFL = 1.00 V
+     -
+     - 0.750
+     -
+     - V
+     - design
+   * - Row time
+     - 10 MHz, 143 cycles
+     -
+     - 14.3
+     -
+     - us
+     - design
+   * - Conversion error
+     - 0, 0.35, 0.65 V and a TBUS row
+     - 0.56
+     - 0.74
+     - 0.81
+     - % FS
+     - extracted
+   * - Conversion error, 1.60 V
+     - ff, 85 C
+     -
+     - 0.75
+     -
+     - % FS
+     - extracted
+   * - Conversion error, 20 MHz
+     - tt, ss, ff
+     - 0.69
+     - 0.95
+     - 1.09
+     - % FS
+     - extracted
+   * - Zero reading
+     - reset equal to signal
+     - 0
+     - 0.31
+     - 0.31
+     - LSB
+     - extracted
+   * - Zero reading, mismatch
+     - ss, 10 samples
+     - 0
+     -
+     - 0.19
+     - LSB
+     - extracted
+   * - Model agreement, code 512
+     - 0.375 V row
+     - 0
+     - 0
+     - 1.45
+     - LSB
+     - model, extracted
+   * - INL
+     - ss parameters, 512 inputs
+     -
+     - 0.44
+     -
+     - LSB
+     - model
+   * - Loop coefficient c
+     - integrator steps
+     - 2.515
+     - 2.522
+     - 2.527
+     -
+     - extracted
+   * - OTA DC gain, 0.40 to 1.30 V
+     - ss, 30 samples
+     - 64.07
+     -
+     - 64.31
+     - dB
+     - schematic
+   * - OTA DC gain, 0.50 to 1.20 V
+     - tt, ss, ff, 30 samples each
+     - 65.32
+     -
+     - 67.32
+     - dB
+     - schematic
+   * - Phase margin, least of 6 loops
+     -
+     - 61.2
+     - 68.5
+     - 81.7
+     - deg
+     - extracted
+   * - Comparator decision, 1 mV
+     - ss, 30 samples
+     - 1.33
+     -
+     - 1.67
+     - ns
+     - schematic
+   * - Input-referred noise
+     - ss, 85 C, estimate
+     -
+     - 202.5
+     -
+     - uV rms
+     - schematic
+   * - Column power
+     - tt, synthesised logic
+     -
+     - 192.0
+     -
+     - uW
+     - extracted
+   * - Logic power
+     - tt, 10 MHz, one row
+     -
+     - 56.72
+     -
+     - uW
+     - routed
+   * - Logic slack, 5 % derate
+     - 20 MHz, slow and fast
+     - 0.193
+     -
+     - 0.364
+     - ns
+     - routed
+   * - Held levels of v1, v2
+     - tt, ss, ff
+     - 0.570
+     -
+     - 1.154
+     - V
+     - extracted
+
+The noise figure is an estimate from .noise at the transfer states and kT/C
+of every sampling capacitor, because ngspice has no periodic noise analysis.
+The column power counts the analog at 143.3 uW and the logic at 48.65 uW
+from its synthesised netlist. With the routed logic the column draws
+200.0 uW. The logic power of the routed netlist comes from `make flow
+logic-power-routed` on the same commit, not from the CI run.
+
+5. Linearity and the model
+--------------------------
+
+The model converts 512 DC inputs from 0 to 0.70 V below a 1.10 V reset
+level with the parameters of the slow corner. Its transfer and its distance
+from the best-fit line are plotted below (inl_lsb 0.444 LSB, gain -0.40 %
+against a perfect converter). The ideal loop gives 0.651 LSB over the same
+inputs. The INL is set by the loop's own quantisation pattern, which the
+leak and offsets of the blocks shift rather than enlarge.
+
+.. image:: model_transfer_ss.png
+   :alt: Model transfer and INL at ss
+
+The model parameters at each corner, read by the model command from the
+block benches, are listed below with the row at code 512.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - a1 (input), a1 (DAC)
+     - 0.1983, 0.1987
+     - 0.1989, 0.1989
+     - 0.1982, 0.1981
+   * - a2, Cd2 / Ci2
+     - 0.4978, 0.1247
+     - 0.4981, 0.1246
+     - 0.4984, 0.1247
+   * - Offset step e1, e2 (mV)
+     - -3.09, -3.03
+     - -1.07, -0.17
+     - -3.60, -4.86
+   * - OTA gain over 0.50 to 1.20 V (dB)
+     - 67.27
+     - 66.94
+     - 65.63
+   * - OTA output range above 40 dB (V)
+     - 0.11 to 1.69
+     - 0.10 to 1.51
+     - 0.16 to 1.85
+   * - Comparator trip (mV)
+     - 0.017
+     - -0.001
+     - 0.005
+   * - Code at 0.375 V, transistors
+     - 508.469
+     - 509.750
+     - 508.484
+   * - Code at 0.375 V, model
+     - 508.469
+     - 510.000
+     - 509.938
+
+The open-loop response of OTA1 in its reset configuration, its least stable
+loop, is shown below at the three corners with integrator1 extracted. It
+crosses 0 dB at 36 to 37 MHz with 61.2 (ff), 68.5 (tt) and 81.7 (ss) degrees
+of margin.
+
+.. image:: ota1_reset_loop.png
+   :alt: Loop gain and phase of OTA1 in reset
+
+Digital CDS removes the offsets of both integrators and the comparator. The
+plot below shows, for each of ten mismatch samples at ss, the reset
+conversion alone against the ideal linear relation (+2.1 to -27.1 LSB) and
+the code of a row whose reset and signal levels are equal (0 to 0.19 LSB).
+
+.. image:: zero_mismatch_ss.png
+   :alt: Zero reading over mismatch samples
+
+The plots come from doc/plots.py (`make plots`) on the run folders of the CI
+run named above.
+
+6. Test mode
+------------
+
+With TEST latched high at START the channel converts TBUS in place of COL,
+through the same Cs1 and the same timing, so a tester can drive both levels
+of a row from one bus. With BITS latched high BITOUT carries the comparator
+decision d of every cycle of both conversions, one bit a clock, ahead of the
+decimator. The channel bench converts a fourth row on TBUS (1.10 V stepping
+to 0.75 V) with TEST and BITS high while COL is held at 0.45 V, so a dead test
+path reads zero, and compares BITOUT with the decisions. The logic testbench
+changes TEST and BITS inside rows and checks that they act from the next
+START only.
+
+7. Layout
+---------
+
+integrator1 is drawn by one Magic Tcl script from the kit's device
+generators. It measures 110.2 um by 47.4 um (5218 um2). The capacitor array
+holds the two Cs1 units in its centre, the ten Ci1 units around them and 18
+dummies on the edge, and the OTA input pair is interleaved with dummies.
+DRC (KLayout and Magic) is clean, LVS matches, and every deck that holds
+integrator1 simulates its extracted netlist (capacitance only).
+
+.. image:: integrator1_layout.png
+   :alt: integrator1 layout

@@ -123,6 +123,15 @@ halved, and d now gets half the limit, 10 ns, against 1.67 ns measured at ss
 in the comparator bench (worst of 30 samples). The slow corner then reads
 +1.112 ns of setup slack and +0.364 ns of hold slack. The RTL is unchanged.
 
+### 2.9 Failed checks read as a crashed bench
+
+tests/logic/run.tcl exits 1 on any failed check, which `make test` needs.
+Run by signoff as the logic bench, that exit made the planted fault
+decimator_updated_sum read as a command that gave no figure, which is no
+catch, although the benches counted 354 failures. signoff's bench now runs
+the script with -bench, whose exit status reports only a testbench that
+could not run, so the failures reach signoff as the figure.
+
 ## 3. Place and route
 
 column_logic is placed and routed by the stock OpenROAD-flow-scripts flow for

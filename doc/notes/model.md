@@ -66,7 +66,7 @@ With ideal blocks x2 meets exactly zero in some cycles (two in a 1.10 V reset
 conversion, and every few cycles at 0.35 V). A model without any leak then
 decides by floating-point rounding, and a 0.65 V row reads A3 = 56594 or
 56584 depending on how the input is written. The model's default OTA gain of
-200 dB leaves a leak of about 1e-10 a cycle, which decides every tie the same
+200 dB leaves a leak below 1e-10 a cycle, which decides every tie the same
 way, and the logic testbench's own reference loop carries the same leak. The
 codes are equal either way.
 
