@@ -176,7 +176,7 @@ edge, and the decimator takes d on the falling edge.
 -----------------------------
 
 The figures below come from `.ci/run` in a fresh clone on 2026-12-22 at
-commit a5c7a67 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
+commit f0d5d82 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
 ss (1.60 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
 Minimum and maximum are taken over the corners or the mismatch samples that
 the condition names, and typical is tt. The source says what was simulated:

@@ -30,11 +30,11 @@ that hold it simulate its extracted netlist.
 
 ## 2. Results
 
-The figures below come from `.ci/run` in a fresh clone at commit a5c7a67,
-which added the model, the logic bench and the flow (`signoff run
-signoff/channel.toml` and `signoff/integrator1.toml`, 2026-12-22). That run
-failed only on the planted logic fault, which the logic bench read as a
-crash, and the fix since (logic note, section 2.9) changes no figure.
+The figures below come from `.ci/run` in a fresh clone at commit f0d5d82
+(`signoff run signoff/channel.toml` and `signoff/integrator1.toml`,
+2026-12-22), which ended SIGNOFF PASS on both. The run before it, at
+a5c7a67, gave the same values.csv and failed only on the planted logic
+fault, which the logic bench then read as a crash (logic note, section 2.9).
 integrator1 is simulated from its extracted layout (capacitance only) in
 every deck and command that holds it, the noise command excepted. The other
 cells are schematics, netlisted from xschem with junction areas and
@@ -90,11 +90,10 @@ Its routed netlist reads 56.72 uW (section 2.6.1 of the logic note), which
 misses the plan's 40 uW budget for the logic but leaves the column at
 200.0 uW.
 
-Four planted faults are run. In that run miller_on_diode failed the phase
-margin, cd2_half_unit (Cd2 at half its unit) failed the model's INL at
-2.77 LSB, and ci1_staple_missing failed integrator1's LVS.
-decimator_updated_sum failed the logic bench with 354 failed checks in
-`signoff run signoff/channel.toml --only faults` after the fix. The rows still open and their reasons are listed in
+Four planted faults are caught in the same run: miller_on_diode fails the
+phase margin (6.97 deg), cd2_half_unit (Cd2 at half its unit) fails the
+model's INL (2.77 LSB), decimator_updated_sum fails the logic bench (354
+failed checks), and ci1_staple_missing fails integrator1's LVS. The rows still open and their reasons are listed in
 `signoff/pending`. The design review table with its tests, and a design
 note for each block, the model, the logic and the crossings of the supply,
 temperature and passive ranges, are under doc/.
@@ -130,23 +129,23 @@ One channel run simulates 584 clock cycles with the logic in Icarus, on one
 ngspice thread, with integrator1 extracted. The wall time of each long run,
 read from its run folder while eight ran side by side on this 8-core
 machine, is listed below with the wall time of the whole CI run (the
-clean-clone run of 2026-12-22 at commit a5c7a67). The plan
+clean-clone run of 2026-12-22 at commit f0d5d82). The plan
 allows 12 minutes a corner for the channel, 8 for the model, 5 for the flow
-and 30 minutes for CI. The channel runs exceed the 12 minutes by up to one
-minute, because the extracted integrator1 adds some 280 capacitors to the
+and 30 minutes for CI. The channel runs exceed the 12 minutes by up to two
+minutes, because the extracted integrator1 adds some 280 capacitors to the
 circuit (the schematic ran in 9 to 9.5 minutes).
 
 | Run                                 | Wall time |
 |-------------------------------------|-----------|
-| channel, tt                         | 769 s     |
-| channel, ss                         | 812 s     |
-| channel, ff                         | 736 s     |
-| channel, ff at 1.60 V               | 783 s     |
-| model, each corner                  | 254 to 259 s |
-| flow                                | 164 s     |
-| planted faults (cd2_half_unit sets it) | 296 s  |
-| CI, whole run on 8 cores (wall)     | 1570 s    |
-| CI, whole run (user CPU)            | 9731 s    |
+| channel, tt                         | 861 s     |
+| channel, ss                         | 854 s     |
+| channel, ff                         | 823 s     |
+| channel, ff at 1.60 V               | 782 s     |
+| model, each corner                  | 256 to 263 s |
+| flow                                | 181 s     |
+| planted faults (cd2_half_unit sets it) | 253 s  |
+| CI, whole run on 8 cores (wall)     | 1558 s    |
+| CI, whole run (user CPU)            | 10244 s   |
 
 ## 5. Repository
 
