@@ -343,8 +343,10 @@ The noise figure is an estimate from .noise at the transfer states and kT/C
 of every sampling capacitor, because ngspice has no periodic noise analysis.
 The column power counts the analog at 143.3 uW and the logic at 48.65 uW
 from its synthesised netlist. With the routed logic the column draws
-200.0 uW. The logic power of the routed netlist comes from `make flow
-logic-power-routed` on the same commit, not from the CI run.
+200.0 uW. The logic power of the routed netlist comes from one run of
+`tclsh flow/flow.tcl` and `tclsh benches/logic_power_routed.tcl` (the
+commands of `make flow logic-power-routed`) on the tree committed as
+a5c7a67, whose flow and RTL files are unchanged since, not from the CI run.
 
 5. Linearity and the model
 --------------------------

@@ -84,7 +84,9 @@ unknown under d_cosim until RESET_N falls. Writing the A3 increment as
 
 The same row was run on the routed netlist of the flow (section 3), with the
 extracted SPEF and the built clock tree, at typical, 1.8 V and 10 MHz
-(`make flow logic-power-routed`, 2026-12-22). It reads 56.72 uW, so the
+(`tclsh flow/flow.tcl` and `tclsh benches/logic_power_routed.tcl`, the
+commands of `make flow logic-power-routed`, 2026-12-22, on the tree
+committed as a5c7a67). It reads 56.72 uW, so the
 40 uW budget of the plan is not met, by 16.7 uW. The column still draws
 200.0 uW with it (143.31 uW of analog from the power command at tt), within
 the specification's 360 uW.
