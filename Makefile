@@ -33,7 +33,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # wire capacitors (lvs_ignore), because its extraction carries the real ones.
 LVS_CELLS := ota tgate input_mux
 
-lvs-views: $(BUILD)/lvs/integrator1.spice
+DRAWN      := integrator1
+
+lvs-views: $(DRAWN:%=$(BUILD)/lvs/%.spice)
 
 $(BUILD)/lvs/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
@@ -45,6 +47,9 @@ $(BUILD)/lvs/%.spice: xschem/%.sch
 $(BUILD)/lvs/integrator1.spice: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice) spice/integrator1.spice
 	cat $^ > $@
 
+$(BUILD)/lvs/integrator2.spice: $(BUILD)/lvs/ota.spice $(BUILD)/lvs/tgate.spice spice/integrator2.spice
+	cat $^ > $@
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
@@ -52,19 +57,22 @@ $(BUILD)/lvs/integrator1.spice: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice) spice/integr
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(BUILD)/layout/integrator1.gds
+LAYOUT_PARTS := layout/draw.tcl layout/tgate.tcl layout/input_mux.tcl layout/ota.tcl
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # Magic runs in the output folder, so that nothing it writes lands in the
 # tree. A Tcl error stops the script before its GDS write.
-$(BUILD)/layout/integrator1.gds: layout/integrator1.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
-	  < /dev/null > integrator1.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/integrator1.log; echo "no GDS in $@"; exit 1; }
+	  < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no GDS in $@"; exit 1; }
 
-layout-png: $(BUILD)/layout/integrator1.gds
-	$(PYTHON_EXE) layout/integrator1_png.py $< doc/integrator1_layout.png
+layout-png: layout
+	$(PYTHON_EXE) layout/integrator_png.py $(BUILD)/layout/integrator1.gds doc/integrator1_layout.png
+	$(PYTHON_EXE) layout/integrator_png.py $(BUILD)/layout/integrator2.gds doc/integrator2_layout.png
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -8,7 +8,9 @@
 * c = 2 Cd2 / (a1 Cs2) = 5/2.
 *
 * INN and SUM are joined one level up, as in integrator1, so that the
-* stability bench breaks the loop at the same place in both integrators.
+* stability bench breaks the loop at the same place in both integrators. No
+* wire estimates are kept here, since the drawn block is extracted with its
+* own.
 
 .subckt integrator2 IN VREFH VREFL VCMI VCMO OUT INN SUM
 + PH1 PH1D PH2 PH2D D DB RST RSTB IB VDD VSS
@@ -63,21 +65,5 @@ xci2h      SUM PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xs7        PLATE OUT  RSTB VDD VSS tgate
 xs8        PLATE VCMO RST  VDD VSS tgate
 xs9        OUT   SUM  RST  VDD VSS tgate
-
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-* Thirteen units in one array put about 0.1 fF/um^2 of metal3 under PLATE,
-* BOT and TOP besides the routing.
-cw_sum     SUM   VSS 15f
-cw_inn     INN   VSS 5f
-cw_out     OUT   VSS 20f
-cw_top     TOP   VSS 8f
-cw_bot     BOT   VSS 8f
-cw_half    HALF  VSS 5f
-cw_botd    BOTD  VSS 5f
-cw_early   EARLY VSS 5f
-cw_late    LATE  VSS 5f
-cw_plate   PLATE VSS 15f
 
 .ends integrator2
