@@ -22,6 +22,7 @@ save v(BITOUT) v(xchannel.xint1.ref) v(xchannel.v1) v(xchannel.v2)
 * ----------------------------------------------------------------------------
 * Three rows convert COL, the fourth converts TBUS with TEST and BITS high.
 tran 1n $&tstop_cs
+rusage all
 
 compose inputs values 0.65 0 0.35 0.35
 compose swing_starts values 2.5 78.5

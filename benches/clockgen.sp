@@ -149,6 +149,14 @@ meas tran ph2_rise_10  when v(ph2)=$level_low  rise=1 td=200n >> measures.txt
 meas tran ph2d_fall_10 when v(ph2d)=$level_low fall=1 td=260n >> measures.txt
 meas tran ph1_rise_10  when v(ph1)=$level_low  rise=1 td=260n >> measures.txt
 
+* CLK to PH1 sets the start of the comparator's decision at 20 MHz, which the
+* flow's input delay of d counts from the CLK pin.
+meas tran clk_rise     when v(clk)=$level_mid  rise=1 td=260n >> measures.txt
+meas tran clk_fall     when v(clk)=$level_mid  fall=1 td=200n >> measures.txt
+meas tran ph1_fall     when v(ph1)=$level_mid  fall=1 td=200n >> measures.txt
+let clk_to_ph1 = 1e9 * (ph1_rise - clk_rise)
+let clk_to_ph1_fall = 1e9 * (ph1_fall - clk_fall)
+
 let gap_12 = 1e9 * (ph2_rise - ph1d_fall)
 let gap_21 = 1e9 * (ph1_rise - ph2d_fall)
 let gap_12_10 = 1e9 * (ph2_rise_10 - ph1d_fall_10)
@@ -192,6 +200,10 @@ if (gap <= 0) | (gap_10 <= 0) | (switch_gap <= 0) | (gap > 20)
   echo clockgen: phases overlap or a gap was not read
   let failed = 1
 end
+if (clk_to_ph1 <= 0) | (clk_to_ph1 > 20) | (clk_to_ph1_fall <= 0) | (clk_to_ph1_fall > 20)
+  echo clockgen: CLK to PH1 not read
+  let failed = 1
+end
 if clockgen_uw <= 0
   echo clockgen: supply current not read
   let failed = 1
@@ -206,6 +218,8 @@ if failed = 0
   echo switch_gap_ph1d_ph2_ns = $&switch_12
   echo switch_gap_ph2d_ph1_ns = $&switch_21
   echo clockgen_uw = $&clockgen_uw
+  echo clk_to_ph1_ns = $&clk_to_ph1
+  echo clk_to_ph1_fall_ns = $&clk_to_ph1_fall
 else
   echo clockgen: no gap printed
 end

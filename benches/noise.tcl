@@ -10,7 +10,9 @@
 # sampling capacitor is added for ph1 and again for ph2, so the switch noise
 # of ph2 is counted twice. The per-cycle noise of both
 # integrators is then weighted as the decimator weights the loop, and doubled
-# in power by the two conversions of digital CDS.
+# in power by the two conversions of digital CDS. The kT/C that each reset
+# leaves on Ci1 and Ci2 is drawn anew for each conversion, so CDS doubles it
+# too instead of cancelling it.
 
 namespace eval noise {
     variable boltzmann  1.380649e-23
@@ -26,6 +28,7 @@ namespace eval noise {
     variable ci2 200e-15
     variable cd2 25e-15
     variable a1  0.2
+    variable a2  0.5
 }
 
 # ----------------------------------------------------------------------------
@@ -54,22 +57,36 @@ proc noise::second_gain {} {
     return [expr {sqrt($sum)}]
 }
 
+# The states left by a reset enter the loop one cycle ahead of the first
+# input, so they take the weights of m = 65.
+proc noise::reset_gains {} {
+    variable cycles
+    variable weight_sum
+    set m [expr {$cycles + 1}]
+    return [list [expr {$m * ($m + 4) / $weight_sum}] [expr {(2 * $m + 5) / $weight_sum}]]
+}
+
 # ----------------------------------------------------------------------------
 # Combination
 # ----------------------------------------------------------------------------
 # first_v2 is the per-cycle noise power of integrator 1 referred to the
-# input, second_v2 that of integrator 2 referred to v1. x1 counts the input
-# in units of 0.5 V and x2 in units of a1 a2 0.5 V, so the two enter the loop
-# scaled by 2 and by 1 / (a1 0.5) = 10. The result is in volts rms at the
-# input, for reset minus signal.
-proc noise::input_referred {first_v2 second_v2} {
+# input, second_v2 that of integrator 2 referred to v1. reset1_v2 and
+# reset2_v2 are the noise powers a reset leaves on v1 and, referred to v1, on
+# v2. x1 counts the input in units of 0.5 V and x2 in units of a1 a2 0.5 V,
+# so the two enter the loop scaled by 2 and by 1 / (a1 0.5) = 10. The result
+# is in volts rms at the input, for reset minus signal.
+proc noise::input_referred {first_v2 second_v2 {reset1_v2 0.0} {reset2_v2 0.0}} {
     variable a1
-    if {$first_v2 < 0 || $second_v2 < 0} {
-        error "negative noise power"
+    foreach power [list $first_v2 $second_v2 $reset1_v2 $reset2_v2] {
+        if {$power < 0} {
+            error "negative noise power"
+        }
     }
     set x1_power [expr {4.0 * $first_v2}]
     set x2_power [expr {$second_v2 / ($a1 * 0.5) ** 2}]
-    set code_power [expr {[input_gain] ** 2 * $x1_power + [second_gain] ** 2 * $x2_power}]
+    lassign [reset_gains] reset1_gain reset2_gain
+    set reset_power [expr {($reset1_gain ** 2 * $reset1_v2 + $reset2_gain ** 2 * $reset2_v2) / ($a1 * 0.5) ** 2}]
+    set code_power [expr {[input_gain] ** 2 * $x1_power + [second_gain] ** 2 * $x2_power + $reset_power}]
     return [expr {0.5 * sqrt(2.0 * $code_power)}]
 }
 
@@ -81,94 +98,58 @@ proc noise::ktc {temp_c capacitance} {
 # ----------------------------------------------------------------------------
 # Transfer-state decks
 # ----------------------------------------------------------------------------
-# The OTA is biased at VCMO through a noiseless 1 TOhm path with a 0.50 V
-# offset source, so its operating point is the one of the running loop.
+# Each integrator is the drawn and extracted cell, held in ph2 with d = +1
+# and its loop joined at INN and SUM. The AC source stands on the reference
+# that its sampling capacitor transfers: VREFH through the DAC switches for
+# Cs1, VCMO for Cs2. The OTA is biased at VCMO through a noiseless 1 TOhm
+# path with a 0.50 V offset source, so its operating point is the one of the
+# running loop.
 proc noise::deck {which header netlist} {
     variable band_low
     variable band_high
     if {$which == 1} {
-        set sampling {
-xcs1a      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xcs1b      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xs3        TOP INN  VDD VDD 0 tgate
-xs4        BOT REF  VDD VDD 0 tgate
-xs5        REF SRC  VDD VDD 0 tgate
-cw_top     TOP 0 5f
-cw_bot     BOT 0 8f
-cw_ref     REF 0 5f
+        set dut {
+xbias      IBIAS IB SPARE VDD 0 bias
+vrefh      VREFH 0 1.25 ac 1
+vcmo       VCMO 0 0.85
+vcol       COL 0 0.75
+xdut       COL COL 0 VREFH VREFL VCMI VCMO OUT INN INN
++          0 0 VDD VDD VDD 0 0 VDD IB VDD 0 integrator1
 }
-        set feedback {
-xci1a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1c      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1d      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1e      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1f      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1g      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1h      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1i      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-xci1j      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
-cw_plate   PLATE 0 25f
-}
-        set source 1.25
+        set source vrefh
     } else {
-        set sampling {
-xcs2a      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcs2b      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcs2c      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcs2d      TOP BOT sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xcd2       TOP BOTD sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xs3        TOP INN  VDD VDD 0 tgate
-xs4        BOT SRC  VDD VDD 0 tgate
-xsd2       BOTD LATE VDD VDD 0 tgate
-xsb1       LATE REFH VDD VDD 0 tgate
-vrefh      REFH 0 1.25
-cw_top     TOP 0 5f
-cw_bot     BOT 0 8f
-cw_botd    BOTD 0 5f
-cw_late    LATE 0 5f
+        set dut {
+xbias      IBIAS SPARE IB VDD 0 bias
+vrefh      VREFH 0 1.25
+vcmo       VCMO 0 0.85 ac 1
+vin        IN 0 0.85
+xdut       IN VREFH VREFL VCMI VCMO OUT INN INN
++          0 0 VDD VDD VDD 0 0 VDD IB VDD 0 integrator2
 }
-        set feedback {
-xci2a      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2b      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2c      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2d      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2e      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2f      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2g      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-xci2h      INN PLATE sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-cw_plate   PLATE 0 15f
-}
-        set source 0.85
+        set source vcmo
     }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @SAMPLING@ $sampling \
-                            @FEEDBACK@ $feedback @SOURCE@ $source \
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @DUT@ $dut \
+                            @SOURCE@ $source \
                             @LOW@ $band_low @HIGH@ $band_high] {* Integrator in its transfer state, noise
 .include @HEADER@
 .include @NETLIST@
 
 vsupply    VDD 0 {vdd}
 vcmi       VCMI 0 0.35
+vrefl      VREFL 0 0.25
 ibias      VDD IBIAS 10u
-xbias      IBIAS IB IB_SPARE VDD 0 bias
-rspare     IB_SPARE VDD 100k noisy=0
-xota       VCMI INN OUT IB VDD 0 ota
-vin        SRC 0 @SOURCE@ ac 1
-@SAMPLING@
-@FEEDBACK@
-xs7        PLATE OUT VDD VDD 0 tgate
-cw_inn     INN 0 20f
-cw_out     OUT 0 20f
+rspare     SPARE VDD 100k noisy=0
+@DUT@
 vshift     OUT SHIFT 0.50
 rdc        SHIFT INN 1e12 noisy=0
 
 .control
 set num_threads=1
 ac dec 10 10k 1meg
-let across = mag(v(PLATE) - v(INN))
+let across = mag(v(xdut.plate) - v(INN))
 meas ac gain_out find across at=100k
 echo "transfer_gain = $&gain_out"
-noise v(PLATE,INN) vin dec 20 @LOW@ @HIGH@
+noise v(xdut.plate,INN) @SOURCE@ dec 20 @LOW@ @HIGH@
 setplot noise2
 echo "output_noise_v = $&onoise_total"
 .endc
@@ -212,6 +193,9 @@ proc noise::main {} {
     variable cs1
     variable cs2
     variable cd2
+    variable ci1
+    variable ci2
+    variable a2
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
         if {![info exists env($name)]} {
             error "$name is not set"
@@ -229,13 +213,17 @@ proc noise::main {} {
     set first_v2 [expr {2.0 * [ktc $temp $cs1] + $ota1_v2}]
     set second_v2 [expr {2.0 * [ktc $temp $cs2] + 2.0 * [ktc $temp $cd2] * ($cd2 / $cs2) ** 2 + $ota2_v2}]
 
+    set reset1_v2 [ktc $temp $ci1]
+    set reset2_v2 [expr {[ktc $temp $ci2] / $a2 ** 2}]
+
     puts [format "integrator1_gain = %.4f" [dict get $first transfer_gain]]
     puts [format "integrator2_gain = %.4f" [dict get $second transfer_gain]]
     puts [format "integrator1_cycle_uv = %.1f" [expr {1e6 * sqrt($first_v2)}]]
     puts [format "integrator2_cycle_uv = %.1f" [expr {1e6 * sqrt($second_v2)}]]
     puts [format "ktc_only_uv = %.1f" [expr {1e6 * [input_referred [expr {2.0 * [ktc $temp $cs1]}] 0]}]]
+    puts [format "reset_uv = %.1f" [expr {1e6 * [input_referred 0 0 $reset1_v2 $reset2_v2]}]]
     puts "Estimate from .noise plus kT/C, not a periodic noise analysis:"
-    puts [format "input_uv = %.1f" [expr {1e6 * [input_referred $first_v2 $second_v2]}]]
+    puts [format "input_uv = %.1f" [expr {1e6 * [input_referred $first_v2 $second_v2 $reset1_v2 $reset2_v2]}]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

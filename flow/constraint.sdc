@@ -32,13 +32,14 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $row_inputs
 set_input_delay -clock clk -max 10.0 $row_inputs  ;# row logic register and the row line across the array
 set_input_delay -clock clk -min 0.3  $row_inputs  ;# clock to output of the row logic at the fast corner
 
-# d is launched by the comparator latch after the rising edge and taken on
-# the falling edge, half a period later. The comparator's 20 ns limit is set
-# at 10 MHz, where ph1 lasts 50 ns. At the 20 MHz stretch clock every phase
-# is halved, and so is the decision budget. The comparator reads 1.67 ns at
-# 1 mV beyond its trip point (ss, worst of 30 samples).
+# d is launched by the comparator latch after PH1 rises and is taken on the
+# falling CLK edge, half a period later. Its delay counts from the CLK pin:
+# CLK to PH1 through the clock generator (5.9 ns at ss, 1.60 V, -20 C, held
+# to 6.5 ns by a project row), the comparator's decision at 1 mV through its
+# SR latch (held to 3 ns over 30 samples at ss, the 20 MHz share of its
+# 20 ns limit at 10 MHz), and 0.5 ns for the d line down the column.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports d]
-set_input_delay -clock clk -max 10.0 [get_ports d]  ;# half the 10 MHz decision limit
+set_input_delay -clock clk -max 10.0 [get_ports d]  ;# 6.5 + 3.0 + 0.5 ns, see above
 set_input_delay -clock clk -min 0.5  [get_ports d]  ;# fastest decision, 0.67 ns at ff
 
 # reset_n is released by the row logic on the rising edge, so its recovery

@@ -83,9 +83,12 @@ foreach tool {timeout make yosys openroad sta klayout} {
 set config  $root/flow/config.mk
 set sdc     $root/flow/constraint.sdc
 set kit_lib $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# The comparator's share of the d budget is taken at -20 C, so d is also
+# timed on the cold slow cells, where the adders are slower than hot.
 set corners [dict create \
-    slow $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
-    fast $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib]
+    slow      $kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+    slow_cold $kit_lib/sky130_fd_sc_hd__ss_n40C_1v60.lib \
+    fast      $kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib]
 
 foreach path [concat $config $sdc $env(FLOW_HOME)/Makefile [dict values $corners]] {
     if {![file readable $path]} {
@@ -221,6 +224,12 @@ foreach {label from to} [list rise_to_rise $rise $rise rise_to_fall $rise $fall 
 report_checks -from [all_inputs -no_clocks] -path_delay min_max -digits 3
 report_checks -to [all_outputs] -path_delay min_max -digits 3
 
+set d_path [find_timing_paths -from [get_ports d] -path_delay max]
+if {[llength $d_path] == 0} {
+    puts "no path from d"
+    exit 1
+}
+puts "d_setup_slack [format %.6f [get_property [lindex $d_path 0] slack]]"
 puts "setup_slack [format %.6f [worst_slack -max]]"
 puts "hold_slack [format %.6f [worst_slack -min]]"
 exit
@@ -249,10 +258,14 @@ foreach corner [dict keys $corners] {
         fail "no setup or no hold path at $corner, see $log"
     }
     set slack($corner) [expr {min($setup, $hold)}]
+    set d_slack($corner) [figure $log d_setup_slack]
 }
 
 file delete -force $scratch
 
 puts "violations = $violations"
 puts [format "slack_slow_ns = %.3f" $slack(slow)]
+puts [format "slack_slow_cold_ns = %.3f" $slack(slow_cold)]
 puts [format "slack_fast_ns = %.3f" $slack(fast)]
+puts [format "d_slack_slow_ns = %.3f" $d_slack(slow)]
+puts [format "d_slack_slow_cold_ns = %.3f" $d_slack(slow_cold)]

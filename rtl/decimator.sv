@@ -26,17 +26,25 @@ module decimator (
     logic        [6:0]  a1;
     logic        [10:0] a2;
     logic               b;
-    logic signed [17:0] step;
     logic signed [17:0] magnitude;
+    logic signed [17:0] step;
+    logic signed [17:0] a3_zero;
+    logic signed [17:0] a3_one;
 
     // b = 1 for decision -1 (d low)
     assign b = !d;
 
     // Every increment is formed from the values before the edge. Another
     // order changes the weight of each bit and the gain by about 4 % FS.
+    // The part that does not depend on b is 2 (A2 + A1) + 5 A1.
     assign magnitude = 18'sd2 * $signed({7'd0, a2 + 11'(a1)})
-                     + 18'sd5 * $signed({10'd0, a1 + 8'(b)});
+                     + 18'sd5 * $signed({11'd0, a1});
     assign step      = sign ? magnitude : -magnitude;
+
+    // d arrives late in the CLK-high half at 20 MHz, so both sums are
+    // formed ahead of it and d only selects one at the registers.
+    assign a3_zero = a3 + step;
+    assign a3_one  = a3_zero + (sign ? 18'sd5 : -18'sd5);
 
     // d is sampled on the falling CLK edge, after the comparator has latched
     // its decision in the CLK-high half.
@@ -50,9 +58,9 @@ module decimator (
             a2 <= '0;
             a3 <= '0;
         end else if (enable) begin
-            a1 <= a1 + 7'(b);
+            a1 <= b ? a1 + 7'd1 : a1;
             a2 <= a2 + 11'(a1);
-            a3 <= a3 + step;
+            a3 <= b ? a3_one : a3_zero;
         end else begin
             a1 <= '0;
             a2 <= '0;

@@ -49,6 +49,32 @@ test order {both integrators add in power, in either order} -body {
 } -result 0.000000
 
 # ----------------------------------------------------------------------------
+# Reset noise
+# ----------------------------------------------------------------------------
+test reset-gains {reset states weigh as m = 65, 4485 and 135 of 97760} -body {
+    lmap gain [noise::reset_gains] { format %.6f $gain }
+} -result {0.045878 0.001381}
+
+test reset-ci1 {kT/Ci1 of 400 fF at 85 C adds 36.1 uV at the input} -body {
+    format %.1f [expr {1e6 * [noise::input_referred 0 0 [noise::ktc 85 400e-15]]}]
+} -result 36.1
+
+test reset-quadrature {202.5 uV and the Ci1 reset give 205.7 uV} -body {
+    set cycle [expr {(202.5e-6 / [noise::input_referred 1.0 0]) ** 2}]
+    format %.1f [expr {1e6 * [noise::input_referred $cycle 0 [noise::ktc 85 400e-15]]}]
+} -result 205.7
+
+test reset-ci2 {the Ci2 reset counts far less than the Ci1 reset} -body {
+    set first [noise::input_referred 0 0 [noise::ktc 85 400e-15] 0]
+    set second [noise::input_referred 0 0 0 [expr {[noise::ktc 85 200e-15] / 0.25}]]
+    format %.3f [expr {$second / $first}]
+} -result 0.085
+
+test reset-negative {a negative reset power fails} -body {
+    noise::input_referred 1.0 0 -1.0
+} -returnCodes error -result {negative noise power}
+
+# ----------------------------------------------------------------------------
 # Missing and garbled input
 # ----------------------------------------------------------------------------
 test negative {a negative power fails} -body {

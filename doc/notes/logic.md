@@ -75,10 +75,10 @@ The measured share of each group is given below.
 | Total         | 48.75      |
 
 Gating the clocks of code, tsel and bits_q, which load once a row, read
-43.9 uW in a trial netlist. It was not adopted, because latch-and-gate clock
-gating must then be carried through the flow and leaves those registers
-unknown under d_cosim until RESET_N falls. Writing the A3 increment as
-2 A2 + 7 A1 + 5 b read 48.3 uW, too small a saving to keep.
+43.9 uW in a trial netlist. Routing adds about 17 % to the synthesised
+figure (section 2.6.1), so the gated logic would read about 52 uW once
+routed, still above the budget, and the gating was not adopted. Writing the
+A3 increment as 2 A2 + 7 A1 + 5 b read 48.3 uW, too small a saving to keep.
 
 #### 2.6.1 Routed netlist
 
@@ -119,11 +119,27 @@ The first constraints gave d the comparator's whole 20 ns limit after the
 rising CLK edge, and d is taken on the falling edge. At 20 MHz that left 5 ns
 for the path from d through the A1 + b term, the step and the A3 adder,
 which takes 10.6 ns at ss, 1.60 V, 100 C, so the slow corner read -5.827 ns
-and timing repair could not close it. The 20 ns limit belongs to the 10 MHz
-clock, whose ph1 lasts 50 ns. At the 20 MHz stretch clock every phase is
-halved, and d now gets half the limit, 10 ns, against 1.67 ns measured at ss
-in the comparator bench (worst of 30 samples). The slow corner then reads
-+1.112 ns of setup slack and +0.364 ns of hold slack. The RTL is unchanged.
+and timing repair could not close it.
+
+The next constraints gave d 10 ns, called half the comparator's limit, but
+both the limit and the 1.67 ns measured count from PH1, which rises about
+6 ns after CLK at ss, 1.60 V, -20 C. A comparator that met its own 20 ns
+limit would then put d past the falling edge while the flow still reported
+positive slack. The input delay of d now counts from the CLK pin as the sum
+of three terms, each held by a row of its own:
+
+| Term                                         | Budget (ns) | Measured at ss (ns)       | Row              |
+|----------------------------------------------|-------------|---------------------------|------------------|
+| CLK to PH1 through the loaded clock generator | 6.5         | 5.88                      | clk_to_ph1       |
+| Decision at 1 mV through the SR latch        | 3.0         | 1.67, worst of 30 samples | comparator_20mhz |
+| d line down the column to the logic          | 0.5         | not drawn yet             | none             |
+| Input delay of d                             | 10.0        |                           |                  |
+
+The measured CLK to PH1 comes from `signoff sim benches/crossings.toml
+clockgen --corner ss` (3.82 ns at tt and 2.92 ns at ff). The sum is the
+10 ns of the earlier constraints. The comparator's share is taken at -20 C,
+so the flow also times the logic on the ss_n40C_1v60 cells and prints the
+slack of d at both slow corners.
 
 ### 2.9 Failed checks read as a crashed bench
 
@@ -133,6 +149,19 @@ decimator_updated_sum read as a command that gave no figure, which is no
 catch, although the benches counted 354 failures. signoff's bench now runs
 the script with -bench, whose exit status reports only a testbench that
 could not run, so the failures reach signoff as the figure.
+
+### 2.10 Setup miss of d on the cold slow cells
+
+Timed on the ss_n40C_1v60 cells, the routed netlist of the A3 adder missed
+setup from d by 0.534 ns, where the ss_100C_1v60 cells gave +1.112 ns. The
+path ran from d through the A1 + b term, the factor 5 and the 18-bit adder
+to A3. The decimator now forms the part of each increment that does not
+depend on d, 2 (A2 + A1) + 5 A1, and both candidate sums of A3 (and of A1)
+ahead of the decision, and d only selects one of them at the registers.
+The weights and every known answer are unchanged. The slack of d rose to
++12.409 ns at ss_100C_1v60 and +11.969 ns at ss_n40C_1v60, and the worst
+slack of the whole netlist is +0.272, +0.166 and +0.184 ns at the slow, cold
+slow and fast corners (`tclsh flow/flow.tcl` on the changed tree, one run).
 
 ## 3. Place and route
 
