@@ -10,9 +10,9 @@ BUILD      := build
 LEAF_CELLS := bias ota tgate input_mux comparator clockgen
 LEAF_SPICE := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all xschem lvs-views layout layout-png logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
+.PHONY: all xschem lvs-views layout extracted layout-png logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
 
-all: xschem lvs-views layout logic
+all: xschem lvs-views layout extracted logic
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -69,6 +69,15 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	  < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no GDS in $@"; exit 1; }
+
+# The channel runs simulate signoff's extraction of each drawn block with its
+# parallel fingers merged, which keeps every wiring capacitor and halves the
+# MOSFETs that each timepoint evaluates.
+extracted: $(DRAWN:%=$(BUILD)/extracted/%_merged.spice)
+
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/lvs/%.spice layout/merge_fingers.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
 layout-png: layout
 	$(PYTHON_EXE) layout/integrator_png.py $(BUILD)/layout/integrator1.gds doc/integrator1_layout.png
