@@ -10,7 +10,7 @@ BUILD      := build
 LEAF_CELLS := bias ota tgate input_mux comparator clockgen
 LEAF_SPICE := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all xschem lvs-views layout extracted layout-png logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
+.PHONY: all xschem lvs-views layout extracted layout-png ci-budget logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
 
 all: xschem lvs-views layout extracted logic
 
@@ -139,6 +139,14 @@ plots:
 	test -x $(PLOT_ENV)/bin/python || python3 -m venv $(PLOT_ENV)
 	$(PLOT_ENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(PLOT_ENV)/bin/pip install -q matplotlib
 	$(PLOT_ENV)/bin/python doc/plots.py $(BUILD)/signoff/channel/spec doc
+
+# ----------------------------------------------------------------------------
+# CI budget
+# ----------------------------------------------------------------------------
+
+# Core-seconds of every run of the last whole sign-off, for the README
+ci-budget:
+	tclsh doc/ci_budget.tcl $(BUILD)/signoff/channel $(BUILD)/signoff/integrator1 $(BUILD)/signoff/integrator2
 
 # ----------------------------------------------------------------------------
 # Crossings

@@ -1,0 +1,105 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# ci_budget.tcl  Core-seconds of the runs in sign-off folders
+# ============================================================================
+#
+# Usage: tclsh doc/ci_budget.tcl build/signoff/channel [build/signoff/...]
+#
+# Every simulation that signoff starts has its own folder, which holds the
+# command line (run.log.cmd, written at the start) and the log (run.log,
+# written to the end). Each run uses one thread, so its wall time is its
+# core-seconds. The post script of a run, where there is one, is counted
+# until post.log was last written. Runs are grouped by the folder under the
+# configuration's spec/ or faults/ folder, and printed as a Markdown table
+# against the 14,400 core-seconds of 8 cores for 30 minutes.
+
+namespace eval budget {
+    variable cores   8
+    variable seconds 1800
+}
+
+# Every run folder below a root, with its group and its duration
+proc budget::runs {root} {
+    if {![file isdirectory $root]} {
+        error "no sign-off folder $root"
+    }
+    set result {}
+    set pending [list $root]
+    while {[llength $pending] > 0} {
+        set folder [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+        foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
+            lappend pending $child
+        }
+        set command [file join $folder run.log.cmd]
+        if {![file exists $command]} {
+            continue
+        }
+        set log [file join $folder run.log]
+        if {![file exists $log]} {
+            error "run $folder has no run.log"
+        }
+        set end [file mtime $log]
+        set post [file join $folder post.log]
+        if {[file exists $post]} {
+            set end [expr {max($end, [file mtime $post])}]
+        }
+        set duration [expr {$end - [file mtime $command]}]
+        if {$duration < 0} {
+            error "run $folder ends before it starts"
+        }
+        lappend result [list [group $root $folder] $duration]
+    }
+    return $result
+}
+
+# The configuration's name and the bench or fault folder of a run
+proc budget::group {root folder} {
+    set parts [file split [string range $folder [string length $root] end]]
+    set parts [lsearch -all -inline -not -exact $parts /]
+    set index [lsearch -exact $parts faults]
+    if {$index < 0} {
+        set index [lsearch -exact $parts spec]
+    }
+    if {$index < 0 || $index + 1 >= [llength $parts]} {
+        return "[file tail $root] other"
+    }
+    return "[file tail $root] [lindex $parts $index] [lindex $parts [expr {$index + 1}]]"
+}
+
+proc budget::table {roots} {
+    variable cores
+    variable seconds
+    set totals [dict create]
+    set counts [dict create]
+    foreach root $roots {
+        foreach run [runs $root] {
+            lassign $run group duration
+            dict incr totals $group $duration
+            dict incr counts $group
+        }
+    }
+    if {[dict size $totals] == 0} {
+        error "no run folder under [join $roots {, }]"
+    }
+    set lines [list "| Runs | Count | Core-seconds |" "|------|-------|--------------|"]
+    set sum 0
+    foreach group [lsort [dict keys $totals]] {
+        lappend lines "| $group | [dict get $counts $group] | [dict get $totals $group] |"
+        incr sum [dict get $totals $group]
+    }
+    set budget [expr {$cores * $seconds}]
+    lappend lines "| all runs above | | $sum of $budget |"
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {[llength $argv] == 0} {
+        puts stderr "usage: ci_budget.tcl SIGNOFF_FOLDER ..."
+        exit 1
+    }
+    if {[catch {puts [budget::table $argv]} message]} {
+        puts stderr "ci_budget: $message"
+        exit 1
+    }
+}
