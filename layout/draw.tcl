@@ -13,8 +13,9 @@ array set via_size {
     via1  {0.13  0.13   0.13  0.16    0.13  0.16}
     via2  {0.14  0.14   0.14  0.19    0.165 0.165}
     via3  {0.16  0.16   0.16  0.19    0.165 0.165}
+    via4  {0.59  0.59   0.59  0.59    0.8   0.8}
 }
-array set via_metal {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+array set via_metal {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
 
 # A turned via has its longer metal overlap along x.
 proc via {type x y {turned 0}} {

@@ -1,5 +1,5 @@
 # ============================================================================
-# integrator1.tcl  Layout of the first integrator
+# integrator1.tcl  First integrator at the 20 um column pitch
 # ============================================================================
 #
 # Keep any DRC command after the GDS write. Loading Magic's full DRC style
@@ -13,204 +13,339 @@ drc off
 set here [file dirname [info script]]
 foreach part {draw tgate input_mux ota} { source [file join $here $part.tcl] }
 
+load integrator1
+
+# ----------------------------------------------------------------------------
+# Frame
+# ----------------------------------------------------------------------------
+# From the bottom up: the OTA, switch row A (reset switches), the capacitor
+# array, switch row B (sampling and DAC switches) and the input multiplexer,
+# flipped so that its VDD rail faces row B's and its VSS rail is at the top.
+
+set frame(width)  20.0
+set frame(row_a)  60.0
+set frame(array)  75.3
+set frame(row_b)  116.4
+set frame(mux)    [expr {$frame(row_b) + 14.95}]
+set frame(height) [expr {$frame(mux) + 14.95}]
+
+# control track centres and metal-4 margin lines
+array set control  {PH1 0.35 PH1D 0.85 PH2 1.35 PH2D 1.85 TSEL 2.35 RSTB 18.15 RST 18.65 DB 19.15 D 19.65}
+array set margin {VCMI 0.4 VCMO 1.125 VSS 18.9 VDD 19.6}
+
+# Supply tie from a metal-4 margin line down to a metal-1 rail at x
+proc supply_tie {line_x x y} {
+    via via3 $line_x $y
+    rect m3 [expr {min($x, $line_x) - 0.16}] [expr {$y - 0.2}] [expr {max($x, $line_x) + 0.16}] [expr {$y + 0.2}]
+    via via2 $x $y
+    via via1 $x $y
+}
+
+# Row rails and well across the frame; a flipped row has VDD at the bottom
+proc row_rails {y flipped} {
+    global frame
+    if {$flipped} {
+        rect m1 0 [expr {$y + 0.27}] $frame(width) [expr {$y + 0.75}]
+        rect m1 0 [expr {$y + 14.47}] $frame(width) [expr {$y + 14.95}]
+        rect nwell 0 $y $frame(width) [expr {$y + 9.35}]
+    } else {
+        rect m1 0 $y $frame(width) [expr {$y + 0.48}]
+        rect m1 0 [expr {$y + 14.2}] $frame(width) [expr {$y + 14.68}]
+        rect nwell 0 [expr {$y + 5.6}] $frame(width) [expr {$y + 14.95}]
+    }
+}
+
+place ota ota 0 0
+
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
-# Six columns by five rows of the 40 fF unit: Cs1 (s) in the two centre
-# places, Ci1 (i) around it, and a ring of dummies (d) with both plates on
-# VSS. The unit's bottom plate also reaches metal 4 in a strip on its right.
-# Gaps of 1.42 um between plates take an exit wire 0.3 um clear of them. The
-# centre gap is 1 um wider, so that TOP (metal 4) and BOT (metal 3) leave
-# downwards 0.8 um apart and add no overlap to Cs1.
+# Three columns by six rows of the 40 fF unit, each turned so that its
+# bottom-plate contact strip lies below (D) or above (U) it. Rows 3 and 4
+# face each other with their top plates, rows 2 and 3 and rows 4 and 5 with
+# their strips. Ci1's bottom plates (PLATE) are joined on metal 3 and its top
+# plates (SUM) on a metal-5 ladder; Cs1 has a metal-4 staple on TOP and a
+# metal-3 bridge on BOT. TOP, BOT and PLATE leave on metal 4 in the gaps
+# between the columns.
 
-# plan, row 0 at the bottom
-load capacitor_array
+# plan, row 1 at the bottom
 set plan {
-    {d d d d d d}
-    {d i i i i d}
-    {d i s s i d}
-    {d i i i i d}
-    {d d d d d d}
+    {d d d}
+    {i i i}
+    {i s i}
+    {i s i}
+    {i i i}
+    {d d d}
 }
-proc column_x {column} { expr {4.0 + 7.6 * $column + ($column >= 3 ? 1.0 : 0.0)} }
-proc row_y {row} { expr {20.0 + 6.0 * $row} }
-proc role {row column} {
-    global plan
-    lindex $plan $row $column
+set strip_side {D U D U D U}
+set column_x   {3.9 10.0 16.1}
+set row_gap    {1.2 0.4 1.2 0.4 1.2}     ;# plate to plate above rows 1 to 5
+
+set y $frame(array)
+for {set row 1} {$row <= 6} {incr row} {
+    set unit_bottom($row) $y
+    if {$row < 6} { set y [expr {$y + 6.18 + [lindex $row_gap [expr {$row - 1}]]}] }
 }
+proc side {row} {
+    global strip_side
+    lindex $strip_side [expr {$row - 1}]
+}
+proc unit_y  {row} { global unit_bottom; expr {$unit_bottom($row) + 3.09} }
+proc plate_y {row} { expr {[unit_y $row] + ([side $row] eq "D" ? 0.73 : -0.73)} }
+proc strip_y {row} { expr {[unit_y $row] + ([side $row] eq "D" ? -2.83 : 2.83)} }
+proc unit_top    {row} { global unit_bottom; expr {$unit_bottom($row) + 6.18} }
 
 set count 0
-for {set row 0} {$row < 5} {incr row} {
-    for {set column 0} {$column < 6} {incr column} {
-        set x [column_x $column]
-        set y [row_y $row]
-        device unit[incr count] cap_mim_m3_1 {w 4.32 l 4.32} $x $y   ;# 40 fF unit
-        if {[role $row $column] eq "d"} {
-            rect m4 [expr {$x + 1.1}] [expr {$y - 0.5}] [expr {$x + 2.7}] [expr {$y + 0.5}]
-        }
+for {set row 1} {$row <= 6} {incr row} {
+    foreach x $column_x {
+        set turn [expr {[side $row] eq "D" ? 90 : 270}]
+        device unit[incr count] cap_mim_m3_1 {w 4.32 l 4.32} $x [unit_y $row] $turn   ;# 40 fF unit
     }
 }
 
-# Dummy ring, metal 4 except beside the SUM and PLATE exits (metal 3) and
-# across the centre
-foreach {row column layer} {0 0 m4  0 1 m4  0 3 m3  0 4 m3  4 0 m4  4 1 m4  4 2 m4  4 3 m4  4 4 m4} {
-    set x1 [column_x $column]
-    set x2 [column_x [expr {$column + 1}]]
-    set y  [row_y $row]
-    if {$layer eq "m4"} {
-        rect m4 [expr {$x1 + 2.9}] [expr {$y - 0.5}] [expr {$x2 - 2.5}] [expr {$y + 0.5}]
-    } else {
-        rect m3 [expr {$x1 + 3.0}] [expr {$y - 0.5}] [expr {$x2 - 3.0}] [expr {$y + 0.5}]
+# Dummies: top plate to strip, plates joined across the gaps, the right
+# strip to the VSS margin line
+foreach row {1 6} {
+    set plate [plate_y $row]
+    set strip [strip_y $row]
+    foreach x $column_x {
+        rect m4 [expr {$x - 0.3}] [expr {min($plate, $strip)}] [expr {$x + 0.3}] [expr {max($plate, $strip)}]
     }
+    foreach {x1 x2} {6.16 7.74  12.26 13.84} {
+        rect m3 $x1 [expr {[unit_y $row] - 1.0}] $x2 [expr {[unit_y $row] + 1.0}]
+    }
+    rect m4 18.3 [expr {$strip - 0.24}] [expr {$margin(VSS) - 0.1}] [expr {$strip + 0.24}]
 }
-foreach column {0 5} {
-    set x [column_x $column]
-    for {set row 0} {$row < 4} {incr row} {
-        rect m4 [expr {$x - 1.0}] [expr {[row_y $row] + 1.8}] $x [expr {[row_y [expr {$row + 1}]] - 1.8}]
+
+# plate: merged across the strip gaps, bridged across the top-plate gap and
+# across the column gaps of rows 2 and 5
+foreach x {3.9 16.1} {
+    rect m3 [expr {$x - 2.36}] [unit_top 2] [expr {$x + 2.36}] $unit_bottom(3)
+    rect m3 [expr {$x - 2.36}] [unit_top 4] [expr {$x + 2.36}] $unit_bottom(5)
+    rect m3 [expr {$x - 2.0}] [unit_top 3] [expr {$x - 1.0}] $unit_bottom(4)
+}
+foreach row {2 5} {
+    foreach {x1 x2} {6.16 7.74  12.26 13.84} {
+        rect m3 $x1 [expr {[unit_y $row] - 1.0}] $x2 [expr {[unit_y $row] + 1.0}]
     }
 }
 
-# Ci1 top plates (SUM): columns 1 and 4, and staples across the row gaps
-foreach column {1 4} {
-    set x [column_x $column]
-    foreach row {1 2} {
-        rect m4 [expr {$x + 0.5}] [expr {[row_y $row] + 1.8}] [expr {$x + 1.0}] [expr {[row_y [expr {$row + 1}]] - 1.8}]
-    }
-}
-proc staple {row column side} {
-    set x1 [column_x $column]
-    set x2 [column_x [expr {$column + 1}]]
-    set y  [row_y $row]
-    if {$side > 0} {
-        set inner [expr {$y + 1.8}]
-        set bar1  [expr {$y + 2.7}]
-        set bar2  [expr {$y + 3.1}]
-    } else {
-        set inner [expr {$y - 1.8}]
-        set bar1  [expr {$y - 3.1}]
-        set bar2  [expr {$y - 2.7}]
-    }
-    rect m4 [expr {$x1 + 0.3}] $inner [expr {$x1 + 0.8}] $bar2
-    rect m4 [expr {$x1 + 0.3}] $bar1 [expr {$x2 - 1.5}] $bar2
-    rect m4 [expr {$x2 - 2.0}] $inner [expr {$x2 - 1.5}] $bar2
-}
-foreach column {1 2 3} { staple 3 $column 1 }
-foreach column {1 3} { staple 1 $column -1 }
+# bot and top of Cs1, apart in x so that they add no overlap to Cs1
+rect m3 10.8 [unit_top 3] 12.0 $unit_bottom(4)
+rect m4 8.6 [expr {[plate_y 3] + 1.865}] 9.8 [expr {[plate_y 4] - 1.865}]
 
-# Ci1 bottom plates (PLATE): rows 1 and 3, columns 1 and 4
-foreach {row column} {1 1  1 3  3 1  3 2  3 3} {
-    rect m3 [expr {[column_x $column] + 3.0}] [expr {[row_y $row] - 0.5}] \
-            [expr {[column_x [expr {$column + 1}]] - 3.0}] [expr {[row_y $row] + 0.5}]
-}
-foreach column {1 4} {
-    set x [column_x $column]
-    foreach row {1 2} {
-        rect m3 [expr {$x - 2.8}] [expr {[row_y $row] + 2.2}] [expr {$x - 2.3}] [expr {[row_y [expr {$row + 1}]] - 2.2}]
-    }
+# sum ladder: a bar over each outer column and across rows 2 and 5
+set sum_x {4.4 15.6}
+set sum_low  66.6                   ;# row A track
+set sum_high [expr {$frame(row_b) + 5.1}]   ;# row B track
+rect m5 3.6 [expr {$sum_low - 0.8}] 5.2 [expr {$sum_high + 0.8}]
+rect m5 14.8 [expr {[plate_y 2] - 0.8}] 16.4 [expr {[plate_y 5] + 0.8}]
+foreach row {2 5} {
+    rect m5 3.6 [expr {[plate_y $row] - 0.8}] 16.4 [expr {[plate_y $row] + 0.8}]
 }
 
-# Cs1: top plates by a staple, bottom plates across the centre gap
-staple 2 2 1
-set x2 [column_x 2]
-set x3 [column_x 3]
-set y2 [row_y 2]
-rect m3 [expr {$x2 + 3.0}] [expr {$y2 + 1.2}] [expr {$x3 - 3.0}] [expr {$y2 + 1.6}]
+# a via from every Ci1 top plate up to the ladder, by row and x
+foreach {row x} {2 4.4  2 10.0  2 15.6  3 4.4  3 15.6  4 4.4  4 15.6  5 4.4  5 10.0  5 15.6} {
+    via via4 $x [plate_y $row]
+}
 
-# exits: BOT and TOP down the centre gap, SUM and PLATE (from the bottom
-# plate's metal-4 strip) down the gaps beside unit (1, 4)
-rect m3 22.8 16.2 23.1 [expr {$y2 + 1.6}]
-rect m4 23.9 [expr {$y2 - 1.6}] [expr {$x3 - 2.5}] [expr {$y2 - 1.2}]
-set sum_x [expr {$x3 + 3.85}]
-set y1 [row_y 1]
-rect m4 [expr {$sum_x - 0.25}] [expr {$y1 - 0.25}] [expr {[column_x 4] - 2.5}] [expr {$y1 + 0.25}]
-rect m4 [expr {[column_x 4] + 2.6}] [expr {$y1 - 0.25}] 39.5 [expr {$y1 + 0.25}]
+# exits in the column gaps: PLATE down from row 2's strip, TOP up from
+# row 4's top plate, BOT up from row 4's strip
+set gap(PLATE) 6.65
+set gap(TOP)   7.25
+set gap(BOT)   12.75
+rect m4 6.1 [expr {[strip_y 2] - 0.24}] 6.8 [expr {[strip_y 2] + 0.24}]
+rect m4 7.1 [expr {[plate_y 4] - 0.25}] 8.2 [expr {[plate_y 4] + 0.25}]
+rect m4 12.2 [expr {[strip_y 4] - 0.24}] 12.9 [expr {[strip_y 4] + 0.24}]
 
 # ----------------------------------------------------------------------------
-# Integrator
+# Row A: reset switches S9 S8 S7
 # ----------------------------------------------------------------------------
-# The switch row runs from x 0 to 39.4 under the array, and the OTA starts at
-# x 49. Metal-3 tracks over the row join the cells' metal-2 lines, and
-# metal 4 drops from the array into the row.
 
-load integrator1
-place input_mux input_mux 1.0 0
-foreach {name x} {s5 16.4  s6 19.4  s4 22.4  s2 25.4  s3 28.4  s9 31.4  s7 34.4  s8 37.4} {
-    place tgate $name $x 0
+set y $frame(row_a)
+foreach {name x} {s9 9.0  s8 12.0  s7 15.0} { place tgate $name $x $y }
+row_rails $y 0
+
+# rstb, rst
+jumper [expr {$y + 1.3}] 15.75 $control(RSTB)
+jumper [expr {$y + 1.95}] 9.75 $control(RST) 12.75
+
+# out: from the OTA's riser over the jumpers on metal 4, to S9 and S7
+set out_y [expr {$y + 4.0}]
+rect m3 16.25 $y 16.55 [expr {$y + 0.74}]
+via via3 16.4 [expr {$y + 0.55}]
+rect m4 16.235 [expr {$y + 0.385}] 16.565 [expr {$out_y + 0.165}]
+via via3 16.4 $out_y
+rect m3 8.58 [expr {$out_y - 0.15}] 16.56 [expr {$out_y + 0.15}]
+foreach x {8.73 15.27} { via via2 $x $out_y }
+
+# plate: from the array to S8 and S7
+set plate_y [expr {$y + 5.0}]
+rect m4 [expr {$gap(PLATE) - 0.15}] [expr {$plate_y - 0.165}] [expr {$gap(PLATE) + 0.15}] [expr {[strip_y 2] + 0.24}]
+via via3 $gap(PLATE) $plate_y
+rect m3 [expr {$gap(PLATE) - 0.16}] [expr {$plate_y - 0.15}] 14.88 [expr {$plate_y + 0.15}]
+foreach x {11.73 14.73} { via via2 $x $plate_y }
+
+# sum: from the ladder to S9 and down beside INN
+via via4 [lindex $sum_x 0] $sum_low
+via via3 [lindex $sum_x 0] $sum_low
+rect m3 [expr {[lindex $sum_x 0] - 0.16}] [expr {$sum_low - 0.15}] 9.42 [expr {$sum_low + 0.15}]
+via via2 9.27 $sum_low
+rect m3 4.95 [expr {$y + 1.2}] 5.25 [expr {$sum_low + 0.15}]
+
+# vcmo to S8
+set vcmo_y [expr {$y + 7.5}]
+via via3 $margin(VCMO) $vcmo_y
+rect m3 [expr {$margin(VCMO) - 0.16}] [expr {$vcmo_y - 0.2}] 12.42 [expr {$vcmo_y + 0.2}]
+via via2 12.27 $vcmo_y
+
+# inn and inp (VCMI) from the OTA's risers
+rect m3 3.85 $y 4.15 [expr {$y + 1.0}]
+rect m3 3.05 $y 3.35 [expr {$y + 0.7}]
+via via3 3.2 [expr {$y + 0.5}]
+rect m4 0.2 [expr {$y + 0.335}] 3.365 [expr {$y + 0.665}]
+
+# ----------------------------------------------------------------------------
+# Row B: S2 S3 S4 S5 S6
+# ----------------------------------------------------------------------------
+
+set y $frame(row_b)
+foreach {name x} {s2 3.05  s3 6.05  s4 9.05  s5 12.05  s6 15.05} { place tgate $name $x $y }
+row_rails $y 0
+
+# ph1, ph2, ph2d, d, db; S2's enable line is lengthened for the top level
+rect m2 3.67 [expr {$y + 2.5}] 3.93 [expr {$y + 2.85}]
+jumper [expr {$y + 2.6}] $control(PH1) 3.8
+jumper [expr {$y + 1.95}] $control(PH2) 6.8
+jumper [expr {$y + 1.3}] $control(PH2D) 9.8
+jumper [expr {$y + 1.3}] 12.8 $control(D)
+jumper [expr {$y + 1.95}] 15.8 $control(DB)
+
+# top: the gap line to S2 and S3
+set top_y [expr {$y + 3.6}]
+rect m4 [expr {$gap(TOP) - 0.15}] [expr {[plate_y 4] - 0.25}] [expr {$gap(TOP) + 0.15}] [expr {$top_y + 0.165}]
+via via3 $gap(TOP) $top_y
+rect m3 2.63 [expr {$top_y - 0.15}] [expr {$gap(TOP) + 0.16}] [expr {$top_y + 0.15}]
+foreach x {2.78 5.78} { via via2 $x $top_y }
+
+# sum to S3
+via via4 [lindex $sum_x 0] $sum_high
+via via3 [lindex $sum_x 0] $sum_high
+rect m3 [expr {[lindex $sum_x 0] - 0.16}] [expr {$sum_high - 0.15}] 6.47 [expr {$sum_high + 0.15}]
+via via2 6.32 $sum_high
+
+# bot: the gap line to S4 and on to the multiplexer
+set bot_y   [expr {$y + 6.6}]
+set mux_bot [expr {$frame(mux) + 4.45}]
+rect m4 [expr {$gap(BOT) - 0.15}] [expr {[strip_y 4] - 0.24}] [expr {$gap(BOT) + 0.15}] [expr {$mux_bot + 0.165}]
+via via3 $gap(BOT) $bot_y
+rect m3 8.63 [expr {$bot_y - 0.15}] [expr {$gap(BOT) + 0.16}] [expr {$bot_y + 0.15}]
+via via2 8.78 $bot_y
+via via3 $gap(BOT) $mux_bot
+
+# ref
+set ref_y [expr {$y + 8.1}]
+rect m3 9.17 [expr {$ref_y - 0.15}] 14.93 [expr {$ref_y + 0.15}]
+foreach x {9.32 11.78 14.78} { via via2 $x $ref_y }
+
+# vcmi to S2, vrefh to S5, vrefl to S6
+set vcmi_y  [expr {$y + 9.6}]
+set vrefh_y [expr {$y + 11.1}]
+set vrefl_y [expr {$y + 12.6}]
+via via3 $margin(VCMI) $vcmi_y
+rect m3 [expr {$margin(VCMI) - 0.16}] [expr {$vcmi_y - 0.15}] 3.47 [expr {$vcmi_y + 0.15}]
+via via2 3.32 $vcmi_y
+rect m3 12.17 [expr {$vrefh_y - 0.15}] 13.61 [expr {$vrefh_y + 0.15}]
+via via2 12.32 $vrefh_y
+via via3 13.45 $vrefh_y
+via via2 15.32 $vrefl_y
+via via3 15.32 $vrefl_y
+rect m3 15.07 [expr {$vrefl_y - 0.25}] 15.57 [expr {$vrefl_y + 0.25}]
+
+# ----------------------------------------------------------------------------
+# Input multiplexer, flipped, at the top
+# ----------------------------------------------------------------------------
+
+place input_mux input_mux 3.1 $frame(height) v
+rect m1 0 [expr {$frame(height) - 0.48}] $frame(width) $frame(height)
+rect nwell 0 [expr {$frame(row_b) + 5.6}] $frame(width) [expr {$frame(mux) + 9.35}]
+rect m1 0 [expr {$frame(row_b) + 14.2}] $frame(width) [expr {$frame(mux) + 0.75}]
+
+# ph1d and tsel onto the multiplexer's own jumpers
+jumper [expr {$frame(mux) + 2.95}] $control(PH1D) 7.1
+jumper [expr {$frame(mux) + 5.95}] $control(TSEL) 9.9
+
+# Shared reference lines across the top, with drops to their users
+set ref_line(VREFL) [expr {$frame(mux) + 12.65}]
+set ref_line(VREFH) [expr {$frame(mux) + 13.3}]
+set ref_line(VCMO)  [expr {$frame(mux) + 13.95}]
+set ref_line(VCMI)  [expr {$frame(mux) + 14.6}]
+foreach net {VREFL VREFH VCMO VCMI} {
+    rect m3 0 [expr {$ref_line($net) - 0.175}] $frame(width) [expr {$ref_line($net) + 0.175}]
 }
-place capacitor_array capacitor_array 0 0
-place ota ota 49.0 0
+foreach {net x low} [list VCMI $margin(VCMI) [expr {$frame(row_a) + 0.335}] \
+                          VCMO $margin(VCMO) [expr {$vcmo_y - 0.165}] \
+                          VREFH 13.45 [expr {$vrefh_y - 0.165}] \
+                          VREFL 15.32 [expr {$vrefl_y - 0.165}]] {
+    set half [expr {$net eq "VCMO" ? 0.175 : 0.2}]
+    rect m4 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$ref_line($net) + 0.165}]
+    via via3 $x $ref_line($net) 1
+}
 
-# rails, well and substrate ties between the row and the OTA
-rect m1 -1.5 0 71.5 0.48
-rect m1 39.4 14.2 46.95 14.68
-rect nwell 39.4 5.6 48.6 14.95
-via via1 46.8 14.44
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+# VSS and VDD run down the right margin on metal 4 and drop to every rail.
+# The multiplexer's VSS rail reaches row B's on metal 2 beside the cells.
 
-# Dummy ring to VSS at the left of the row
-rect m3 -1.5 19.75 1.2 20.25
-stack -1.25 20.0
-rect m1 -1.5 0 -1.0 20.25
+rect m4 [expr {$margin(VSS) - 0.2}] [expr {$ota(vss) - 0.165}] [expr {$margin(VSS) + 0.2}] [expr {$frame(row_b) + 0.405}]
+rect m4 [expr {$margin(VDD) - 0.2}] 0.345 [expr {$margin(VDD) + 0.2}] [expr {$frame(row_b) + 14.605}]
+foreach y [list $ota(vss) [expr {$frame(row_a) + 0.24}] [expr {$frame(row_b) + 0.24}]] {
+    supply_tie $margin(VSS) 17.25 $y
+}
+foreach y [list 0.51 [expr {$frame(row_a) + 14.44}] [expr {$frame(row_b) + 14.44}]] {
+    supply_tie $margin(VDD) 16.75 $y
+}
+rect m2 17.15 [expr {$frame(row_b) + 0.24}] 17.35 [expr {$frame(height) - 0.24}]
+via via1 17.25 [expr {$frame(height) - 0.24}]
 
-# ref, bot, top
-jumper 2.5  16.67 22.67 19.67
-rect m3 14.3 10.35 23.1 10.65
-via via2 22.13 10.5
-via via3 22.95 16.4
-rect m4 22.8 10.5 23.1 16.4
-via via3 22.95 10.5
-jumper 13.0 25.67 28.13
-rect m3 23.94 12.85 25.67 13.15
-rect m4 23.9 12.835 24.3 [expr {$y2 - 1.2}]
-via via3 24.1 13.0
+# ----------------------------------------------------------------------------
+# Control tracks
+# ----------------------------------------------------------------------------
 
-# sum, out, plate, rst
-jumper 12.3 28.67 31.13
-rect m3 28.67 12.1 41.5 12.5
-rect m4 [expr {$sum_x - 0.25}] 12.3 [expr {$sum_x + 0.25}] [expr {$y1 + 0.25}]
-via via3 $sum_x 12.3
-jumper 1.7  31.67 34.13
-rect m3 34.13 1.55 40.36 1.85
-via via3 40.2 1.7
-rect m4 40.035 1.535 85.865 1.865
-jumper 11.0 34.67 37.13
-rect m3 37.13 10.85 39.45 11.15
-rect m4 39.0 11.0 39.5 [expr {$y1 + 0.25}]
-via via3 39.25 11.0
-jumper 2.5  32.15 38.15
-
-# vcmi to INP of the OTA
-via via2 25.13 4.5
-rect m3 24.98 4.35 59.15 4.65
-rect m3 58.85 4.35 59.15 6.68
-via via2 59.0 6.68
+foreach {net x} [array get control] {
+    rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $frame(height)
+}
 
 # ----------------------------------------------------------------------------
 # Ports, in the order of the subcircuit
 # ----------------------------------------------------------------------------
 
-proc lead {name x} { pin $name m2 [expr {$x - 0.13}] -1.0 [expr {$x + 0.13}] 1.6 }
+proc track_pin {net} {
+    global control frame
+    set x $control($net)
+    pin $net m2 [expr {$x - 0.1}] [expr {$frame(height) - 1.0}] [expr {$x + 0.1}] [expr {$frame(height) - 0.5}]
+}
+proc ref_pin {net} {
+    global ref_line
+    pin $net m3 5.0 [expr {$ref_line($net) - 0.175}] 5.5 [expr {$ref_line($net) + 0.175}]
+}
 
-lead COL   0.73
-lead TBUS  13.73
-pin  TSEL  m3 8.5 8.85 8.8 9.15
-lead VREFH 16.13
-lead VREFL 19.13
-lead VCMI  25.13
-lead VCMO  37.67
-pin  OUT   m4 60.0 1.535 60.4 1.865
-pin  INN   m4 42.5 12.155 42.9 12.485
-pin  SUM   m3 41.1 12.1 41.5 12.5
-lead PH1   26.15
-pin  PH1D  m3 6.5 11.85 6.8 12.15
-lead PH2   29.15
-lead PH2D  23.15
-lead D     17.15
-lead DB    20.15
-lead RST   38.15
-lead RSTB  35.15
-pin  IB    m2 47.5 19.53 47.8 19.83
-pin  VDD   m1 10.0 14.2 10.3 14.68
-pin  VSS   m1 10.0 0 10.3 0.48
+set top [expr {$frame(height) - 1.5}]
+pin  COL   m2 2.65 $top 3.01 $frame(height)
+pin  TBUS  m2 15.65 $top 16.01 $frame(height)
+track_pin TSEL
+ref_pin VREFH
+ref_pin VREFL
+ref_pin VCMI
+ref_pin VCMO
+pin  OUT   m2 9.87 0 10.13 0.4
+pin  INN   m3 3.85 [expr {$frame(row_a) + 0.6}] 4.15 [expr {$frame(row_a) + 1.0}]
+pin  SUM   m3 4.95 [expr {$frame(row_a) + 1.2}] 5.25 [expr {$frame(row_a) + 1.6}]
+foreach net {PH1 PH1D PH2 PH2D D DB RST RSTB} { track_pin $net }
+pin  IB    m2 13.16 0 13.42 0.4
+pin  VDD   m1 2.0 0.27 3.0 0.75
+pin  VSS   m1 2.0 [expr {$frame(height) - 0.48}] 3.0 $frame(height)
 
 # ----------------------------------------------------------------------------
 # Output

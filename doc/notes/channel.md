@@ -82,3 +82,38 @@ more Vsd at ff, 1.60 V, and raises the least gain over 0.50 to 1.20 V there
 from 59.5 to 61.7 dB. The channel at ff, 1.60 V converts within 0.75 % FS
 and reads 0 LSB at zero in the same run, kept as the project rows
 accuracy_ff_1v60 and zero_ff_1v60.
+
+## 3. Run time
+
+A channel run converts four rows of 144 cycles, 584 cycles with the start,
+on one ngspice thread with the logic in Icarus. `rusage all` after the
+transient prints where the run spends its time, and every channel run now
+leaves it at the end of its run.log. The first reading was taken at tt with
+integrator1 extracted and integrator2 still a schematic
+(`signoff sim signoff/channel.toml channel --corner tt`, one run), and is
+listed below.
+
+| Quantity                           | Value         |
+|------------------------------------|---------------|
+| Total run time                     | 783.6 s       |
+| Matrix load (device evaluation)    | 529.2 s, 68 % |
+| Matrix factor                      | 143.7 s, 18 % |
+| Matrix solve                       | 41.5 s, 5 %   |
+| Truncation error                   | 18.5 s        |
+| Timepoints, accepted and rejected  | 193,226 and 59,441 |
+| Newton iterations                  | 1,026,539, 4.1 a timepoint |
+| Time a timepoint                   | 3.1 ms        |
+| Circuit equations                  | 1646          |
+
+Device evaluation is two thirds of the run, and it is spread over every
+MOSFET of the channel rather than held by one block. signoff's extraction
+gives each finger its own MOSFET, so the extracted integrator1 held 121
+MOSFETs where its schematic describes the same devices as 61 with their
+finger counts. The build now merges parallel fingers of each drawn block
+into one device with the summed width, finger count and junction areas
+(layout/merge_fingers.tcl, `make extracted`), and keeps every wiring
+capacitor. The same run with the merged integrator1 took 704.2 s, with
+479.7 s of device evaluation, the same count of timepoints within 0.2 %,
+and A3 values within 10 counts (0.16 LSB) of the unmerged run at 10 MHz.
+The phase margin of OTA1 in reset at ff reads 61.2 deg either way. No row,
+corner, sample or time step was changed.

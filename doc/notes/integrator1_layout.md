@@ -2,210 +2,277 @@
 
 ## 1. Floorplan
 
-The first integrator is drawn by layout/integrator1.tcl, which `make layout`
-runs in Magic to write build/layout/integrator1.gds. Devices come from the
-kit's Magic generators and everything else is painted by the script. The
-cell is 110.2 um by 47.4 um (5218.1 um2 as signoff measures it) and holds
-three blocks, listed below with their extents in the cell's own microns.
+The first integrator is drawn by layout/integrator1.tcl at the column pitch
+of 20.0 um, and `make layout` runs it in Magic to write
+build/layout/integrator1.gds. Devices come from the kit's Magic generators
+and everything else is painted by the scripts. The cell frame is 20.0 um by
+146.3 um. Its bounding box reaches 146.36 um, because the tap implant of the
+top row stands 0.055 um above the frame, and signoff measures 2927.1 um2.
+The blocks are stacked as listed below, in the cell's own microns.
 
-| Block            | x (um)         | y (um)          | Content                                               |
-|------------------|----------------|-----------------|-------------------------------------------------------|
-| Switch row       | 0 to 39.4      | 0 to 14.95      | input_mux, then S5 S6 S4 S2 S3 S9 S7 S8 at 3 um pitch |
-| Capacitor array  | 0.9 to 46.1    | 17.6 to 46.4    | Cs1, Ci1 and 18 dummies, 6 columns by 5 rows          |
-| OTA              | 46.6 to 108.7  | 0 to 44.5       | NMOS row and RZ, input pair, three mirror rows, CC    |
+| Block                  | x (um)          | y (um)           | Content                                                      |
+|------------------------|-----------------|------------------|--------------------------------------------------------------|
+| OTA                    | 0 to 20.0       | 0 to 60.0        | cell `ota` (section 2), VDD rail at the bottom edge          |
+| Switch row A           | 8.0 to 17.0     | 60.0 to 74.95    | S9 S8 S7 at 3 um pitch, VSS rail at the bottom               |
+| Capacitor array        | 1.54 to 18.46   | 75.3 to 116.78   | Cs1, Ci1 and 6 dummies, 3 columns by 6 rows                  |
+| Switch row B           | 2.05 to 17.05   | 116.4 to 131.35  | S2 S3 S4 S5 S6 at 3 um pitch, VDD rail at the top            |
+| Input multiplexer      | 2.1 to 17.5     | 131.35 to 146.3  | the input_mux cell flipped, VSS rail at the top edge         |
 
-The switch row is built like a standard-cell row. Each cell has VSS with
-substrate taps at the bottom, VDD with well taps at the top, and its NMOS
-below its PMOS. Terminals come out on vertical metal-2 lines, and metal-3
-tracks over the row join them. The enable line of each switch stops at
-y 2.7, just above the row's lowest tracks. The input multiplexer is a row
-of its own cells (two switch pairs, three inverters and two NANDs) joined
-by metal-3 jumpers inside it. Metal 4 drops from the capacitor array into
-the row for TOP, BOT, SUM and PLATE.
+Both switch rows and the multiplexer are rows of the switch-row cells, with
+their rails and n-wells widened across the frame. The multiplexer is
+flipped, so that its VDD rail faces row B's and its VSS rail lies at the top
+edge. The eight control ports and TSEL run as vertical metal-2 tracks 0.2 um
+wide over the full height, at x 0.35 (PH1), 0.85 (PH1D), 1.35 (PH2), 1.85
+(PH2D) and 2.35 (TSEL) on the left and 18.15 (RSTB), 18.65 (RST), 19.15 (DB)
+and 19.65 (D) on the right. No other metal 2 enters x < 2.6 or x > 17.4, and
+every switch enable is reached from its track by a metal-3 jumper.
 
-The OTA is stacked from the bottom as the NMOS row with RZ beside M6, the
-input pair and three mirror rows, with CC above the right end of the
-mirror. OUT and TAIL climb over their own drains on metal-3 columns, VDD on
-a metal-3 column at the left edge, and IB joins the mirror's gate bars on
-metal 1. The n-well of the switch row, a filler between the blocks and the
-OTA's n-well form one n-well on VDD. Every substrate tap is on VSS. Well
-taps lie at the bottom and top of the OTA's n-well, so that no PMOS is more
-than 15 um from one.
+VREFL, VREFH, VCMO and VCMI run on metal 3 across the whole width at the top
+of the multiplexer row (y 144.0, 144.65, 145.3, 145.95), and the rails run on
+metal 1 at the bottom edge (VDD) and at the top edge (VSS). VCMI and VCMO
+drop to the OTA and row A on metal-4 lines in the left margin (x 0.2 to 0.6
+and 0.95 to 1.3), VREFH and VREFL to row B on short metal-4 drops. VSS and
+VDD return down the right margin on metal 4 (x 18.7 to 19.1 and 19.4 to
+19.8) and reach every rail through a via stack left of x 17.4.
 
-## 2. Capacitor array
+## 2. OTA
+
+Both integrators place the same `ota` cell, drawn by layout/ota.tcl. It is
+20.0 um wide and 60.0 um tall with its origin at the lower left, and its
+parts are listed below from the bottom up.
+
+| Part               | x (um)          | y (um)          | Content                                                        |
+|--------------------|-----------------|-----------------|----------------------------------------------------------------|
+| VDD rail and taps  | 0 to 20.0       | 0.27 to 0.75    | n-tap strip, n-tap columns at both sides up to y 53.0          |
+| PMOS mirror        | 1.63 to 18.37   | 1.4 to 40.6     | M0, M5, M7 in nine rows, gate bar below row 1                  |
+| CC                 | 3.32 to 16.68   | 27.8 to 39.7    | 11.5 um MIM over mirror rows 7 to 9, contact strip at the left |
+| Input pair         | 3.14 to 16.87   | 41.5 to 52.8    | two rows of M1 and M2 with a dummy at each end                 |
+| VSS rail and taps  | 0 to 20.0       | 53.73 to 54.21  | p-tap strip                                                    |
+| NMOS row           | 3.39 to 15.68   | 54.44 to 56.44  | dummy, M3 and M4, dummy, M6                                    |
+| RZ                 | 6.52 to 17.08   | 57.35 to 59.45  | two 6 um segments of res_high_po_0p35 in series                |
+
+The mirror has nine rows of 4 um fingers with L = 3 um. Each row is one
+diffusion, and the poly of each finger column runs through all the rows, so
+that a single gate bar below row 1 serves the block. In every row stripes a0,
+a2 and a4 are VDD, and a1 and a3 are the drains of two-finger units. Rows 2,
+5 and 8 hold M5 (TAIL) and the other rows M7 (OUT). The fifth finger of rows
+2 to 4 and 6 to 8 is M0, whose end stripe lies on the IB line in metal 1 at
+x 18.2. Row 5 has only four fingers, and the M0 column crosses it on field
+poly, where a poly contact joins it to the IB line and bridges in the two
+0.5 um gaps beside row 5 join it to the other columns. The fifth fingers of
+rows 1 and 9 are dummies with their gates cut from the column and tied to
+VDD. VDD runs up the three source columns on metal 1, the unit drains of a
+row meet on a metal-2 strip, and OUT and TAIL gather on metal-1 lines over
+the third and second finger columns. Only metal 1 and metal 2 lie under CC,
+whose bottom plate (OUT) is reached by a via below the MIM.
+
+The input pair is two rows of six 5 um fingers on one diffusion each, in the
+order a b b a a b over b a a b b a (a is M1, b is M2). TAIL stripes alternate
+with drains, D1 lies between a fingers and X between b fingers. Within a row
+D1, TAIL and X run on metal 2 in that order from the INN gate bar down to the
+INP gate bar, so that TAIL separates D1 from X and X lies next to INP. D1 and
+X rise on metal 3 at x 5.38 and 8.46 to the NMOS row, and TAIL comes up from
+the mirror on its metal-1 line. INN and INP leave at the top on metal 3 at
+x 4.0 and 3.2, OUT on metal 3 at x 16.4 and on metal 2 at the bottom edge at
+x 10.0, IB on metal 2 at the bottom edge at x 13.29. CZ climbs from RZ to
+CC's top plate on metal 4 at x 15.65. Metal 2 of the cell lies within x 3.05
+to 16.54, and the taps keep 0.32 um from the side edges, so that a mirrored
+neighbour's implants keep their spacing and the n-well still encloses each
+n-tap.
+
+## 3. Capacitor array
 
 Every capacitor of the integrator is the same 4.32 um square MIM unit. The
-plan below has row 0 at the bottom, with Cs1 (s) at the centre, Ci1 (i)
-around it and dummies (d) on the edge.
+plan below has row 1 at the bottom, with Cs1 (s) in the centre column, Ci1
+(i) around it and a dummy row (d) above and below. Each unit is turned so
+that its bottom-plate contact strip lies below (D) or above (U) it.
 
-| Row | Column 0 | 1 | 2 | 3 | 4 | 5 |
-|-----|----------|---|---|---|---|---|
-| 4   | d        | d | d | d | d | d |
-| 3   | d        | i | i | i | i | d |
-| 2   | d        | i | s | s | i | d |
-| 1   | d        | i | i | i | i | d |
-| 0   | d        | d | d | d | d | d |
+| Row | Strip | Left | Centre | Right |
+|-----|-------|------|--------|-------|
+| 6   | U     | d    | d      | d     |
+| 5   | D     | i    | i      | i     |
+| 4   | U     | i    | s      | i     |
+| 3   | D     | i    | s      | i     |
+| 2   | U     | i    | i      | i     |
+| 1   | D     | d    | d      | d     |
 
-Cs1 and Ci1 share the centroid of the array. Columns are 7.6 um apart and
-rows 6 um, and the centre gap is 1 um wider. Top plates are joined on metal 4
-and bottom plates on metal 3. TOP (metal 4) and BOT (metal 3) leave down the
-centre gap 0.8 um apart, so that they add no overlap to Cs1. SUM leaves
-down the gap left of unit (1, 4) on metal 4, and PLATE down the gap right of
-it from the unit's metal-4 bottom-plate strip. Each dummy has its two plates
-joined on metal 4, and the dummy ring is tied to the VSS rail at the left of
-the row.
+The MIMs are 6.1 um apart in x, which leaves 1.38 um between bottom plates
+for two metal-4 lines. Rows whose top plates face each other are 1.2 um
+apart, rows whose strips face each other 0.4 um. Cs1 and Ci1 share their
+centroid at x 10.0, y 96.04. Ci1's top plates (SUM) rise through a via each to
+a metal-5 ladder of two bars over the outer columns and two across rows 2
+and 5, so that no metal-4 SUM wire crosses the column gaps. Ci1's bottom
+plates (PLATE) are joined on metal 3, merged across the strip gaps and
+bridged elsewhere. Cs1's top plates (TOP) are joined by a metal-4 staple
+and its bottom plates (BOT) by a metal-3 bridge beside it, so that the two
+add no overlap to Cs1. PLATE leaves down the left column gap on metal 4, TOP
+up the same gap and BOT up the right gap to row B and the multiplexer. The
+dummies have both plates on VSS and reach the VSS margin line from their
+right-hand strips. No foreign metal 3 comes within 1.34 um of a MIM.
 
-Metal 3 must stay 1.34 um from a MIM that it does not belong to (capm.11),
-so the metal-3 exit (BOT) keeps at least 1.8 um from the units it passes.
+The outer columns cannot keep 2.5 um from the side edges, because the bottom plates
+of three units span 16.9 um. Their bottom plates (PLATE) lie over the control tracks,
+which they shield from the top plates.
 
-## 3. Matching
+## 4. Matching
 
 The matched devices are arranged as listed below.
 
-| Devices                | Arrangement                                                                         |
-|------------------------|-------------------------------------------------------------------------------------|
-| M1, M2 (input pair)    | twelve 5 um fingers on one diffusion, a b b a a b b a a b b a, a separate dummy at each end |
-| M0, M5, M7 (PMOS mirror) | 21 units of two 4 um fingers in three equal rows of M7 M5 M7 M0 M7 M5 M7, a dummy at each row end |
-| M3, M4 (NMOS mirror)   | one 2 um finger each, sources facing, between two dummies                           |
-| Cs1, Ci1               | common centroid in the array above, inside a ring of dummies                        |
+| Devices            | Arrangement                                                                                    |
+|--------------------|------------------------------------------------------------------------------------------------|
+| M1, M2             | two rows of six fingers, a b b a a b over b a a b b a, common centroid in x and y, a separate dummy at each row end |
+| M0, M5, M7         | nine rows on shared diffusion with the finger poly shared by the rows, M5 in rows 2, 5 and 8, M7 in the others, M0 as the end finger of rows 2 to 4 and 6 to 8, dummies at the ends of rows 1 and 9 |
+| M3, M4             | one 2 um finger each with their sources shared, between two dummies                            |
+| Cs1, Ci1           | common centroid in the array above, with dummy rows above and below                            |
 
-Every device row is symmetric about its centre, so each device of the pair
-and of the mirrors has its centroid at the row's centre. The pair's fingers
-share their contact stripes. Sources (TAIL) alternate with drains, which
-are D1 between two M1 fingers and X between two M2 fingers, so each device
-has three fingers with its source on the left and three with it on the
-right. The shared stripes give each drain the junction area that the
-schematic's nf = 6 assumes (4.35 um2), where separate fingers gave twice
-that. The two end stripes are D1, which gives D1 5.8 um2.
+Every device of the pair has three fingers with its source on each side.
+M0, M5 and M7 all have their centroids on row 5. M5 and M7 are centred at
+x 8.36, while M0 sits at x 16.58, 8.2 um to the right, because only the end
+finger of a five-finger row can be a single finger. M3 and M4 stay single
+2 um fingers, because splitting them would move them to another model bin
+than the schematic's.
 
-M3 and M4 are kept as single 2 um fingers because splitting them would move
-them to another model bin than the schematic's. Dummies carry the same size
-as the fingers beside them, with gate, source and drain on their own rail
-(VDD for PMOS, VSS for NMOS).
+## 5. Amplifier wiring
 
-## 4. Amplifier wiring
-
-The least stable loop is OTA1 in reset at ff (1.98 V, 85 C), so the OTA's
-nets are routed by their effect on that loop. The table below gives the
-phase margin that the extracted cell gains in that loop when every
-capacitor on one node is deleted from the final netlist. D1 and X cost the
-most for each femtofarad. OUT's coupling to CZ is in parallel with CC and
-raises the margin, so it is left as the fringe of CC itself.
+The least stable loop is OTA1 in reset at ff (1.98 V, 85 C). The table below
+gives the margin that loop gains when every capacitor on one node is deleted
+from the extracted netlist. The runs used a configuration equal to
+signoff/integrator1.toml whose cell names the edited netlist with
+`extracted`, and `signoff sim ... stability --corner ff`. The unedited
+netlist reads 61.79 deg.
 
 | Node                | Wiring (fF) | Margin gained without it (deg) |
 |---------------------|-------------|--------------------------------|
-| D1                  | 8.1         | 1.53                           |
-| X                   | 9.4         | 1.35                           |
-| OUT, all but CZ     | 42.4        | 1.15                           |
-| SUM                 | 41.7        | 1.12                           |
-| INN                 | 13.6        | 0.88                           |
-| PLATE               | 49.0        | 0.85                           |
-| TOP                 | 17.3        | 0.44                           |
-| TAIL                | 17.4        | 0.33                           |
-| OUT to CZ           | 12.5        | -1.95                          |
+| D1                  | 8.6         | 1.96                           |
+| X                   | 11.3        | 1.65                           |
+| SUM                 | 53.1        | 1.47                           |
+| OUT, all but CZ     | 39.6        | 1.13                           |
+| INN                 | 13.7        | 1.11                           |
+| PLATE               | 59.7        | 0.89                           |
+| TAIL                | 19.4        | 0.53                           |
+| TOP                 | 19.9        | 0.49                           |
+| OUT to CZ           | 13.0        | -2.09                          |
 
-The routing follows from these figures:
+The same method on single pairs of nodes gives the costliest couplings,
+listed below.
 
-- D1 crosses the pair on metal 3 at y 9.5, between X (metal 2, y 7.9) and
-  TAIL (metal 2, y 11.5), and drops to M3 on its own column over a D1
-  stripe.
-- The pair's contact stripes carry no metal 1 apart from a pad under each
-  via, and the mirror units carry metal 1 only around their vias.
-  Full-length metal-1 stripes beside the gates more than doubled the
-  coupling of D1 and X to TAIL.
-- M3 and M4 face each other with their sources, so VSS lies between D1 and
-  X in the NMOS row.
-- RZ lies in the NMOS row next to M6, so X needs only 14 um of metal 2 in
-  that row. CZ climbs to CC on metal 4.
-- OUT climbs over its own M7 drains on four metal-3 columns, joins them on
-  metal 4 at the lowest mirror row and drops on metal 4 to M6. It reaches
-  the switch row on metal 4 at y 1.7.
-- TAIL climbs over the two M5 columns and meets the pair's TAIL track.
-  Its coupling to the supplies costs little (0.1 deg for 23 fF in the first
-  pass).
-- INN runs on metal 4 from its port to the pair, and on metal 2 only across
-  the gate contacts.
+| Pair          | Wiring (fF) | Margin gained without it (deg) |
+|---------------|-------------|--------------------------------|
+| D1 to INN     | 2.7         | 0.88                           |
+| SUM to PLATE  | 25.8        | 0.77                           |
+| X to VSS      | 3.4         | 0.50                           |
+| D1 to X       | 0.9         | 0.43                           |
+| SUM to VSS    | 12.0        | 0.40                           |
+| X to VCMI     | 2.2         | 0.32                           |
+| D1 to TAIL    | 1.3         | 0.24                           |
 
-Much of the remaining wiring belongs to the devices themselves: the
-contact stripes of the pair beside their own gates, the drains of M7 beside
-their gates (OUT to IB, 11.5 fF), the fringe of each MIM top plate over its
-bottom plate (SUM to PLATE, 24.4 fF) and the switches' terminal lines.
+D1 to INN is mostly the pair's own drain stripes beside their INN gates and
+the D1 track beside the INN gate bar. SUM to PLATE is the fringe of each top
+plate over its own larger bottom plate, about 2.4 fF a unit, which both
+capacitors see alike. OUT's coupling to CZ is in parallel with CC and raises
+the margin, so the CZ riser runs beside the OUT riser.
 
-## 5. Ports
+## 6. Ports
 
 Every port is labelled on metal in the top cell, in the order of the
-subcircuit. Most leave the bottom edge as metal-2 leads, as listed below.
-INN and SUM are 1 um apart between the switch row and the OTA, so that the
-channel joins them with a short strap.
+subcircuit, as listed below. INN and SUM are 1.1 um apart just above the
+OTA, so that the channel joins them with a short strap.
 
-| Port                                        | Layer | Place                                  |
-|---------------------------------------------|-------|----------------------------------------|
-| COL TBUS VREFH VREFL VCMI VCMO PH1 PH2 PH2D D DB RST RSTB | met2 | leads at the bottom edge, y -1.0 to 1.6 |
-| TSEL, PH1D                                  | met3  | multiplexer jumpers at x 8.6 and 6.6   |
-| OUT                                         | met4  | x 60.0 to 60.4, y 1.7                  |
-| INN                                         | met4  | x 42.5 to 42.9, y 12.3                 |
-| SUM                                         | met3  | x 41.1 to 41.5, y 12.3                 |
-| IB                                          | met2  | x 47.5 to 47.8, y 19.7                 |
-| VDD, VSS                                    | met1  | row rails at y 14.2 and y 0            |
+| Port                                 | Layer | Place                                            |
+|--------------------------------------|-------|--------------------------------------------------|
+| COL, TBUS                            | met2  | x 2.83 and 15.83, leads at the top edge          |
+| TSEL, PH1, PH1D, PH2, PH2D, D, DB, RST, RSTB | met2 | on their tracks, y 145.3 to 145.8        |
+| VREFH, VREFL, VCMI, VCMO             | met3  | on the reference lines at x 5.0 to 5.5           |
+| OUT                                  | met2  | x 10.0, bottom edge                              |
+| IB                                   | met2  | x 13.29, bottom edge                             |
+| INN                                  | met3  | x 4.0, y 60.6 to 61.0                            |
+| SUM                                  | met3  | x 5.1, y 61.2 to 61.6                            |
+| VDD, VSS                             | met1  | bottom rail (y 0.27 to 0.75), top rail (y 145.82 to 146.3) |
 
-## 6. Results
+## 7. Results
 
-The figures below come from `signoff run` and `signoff extract` on the GDS
-that this script writes, and from the stability bench of the channel with
-that layout. The configurations were copies of signoff/integrator1.toml and
-signoff/channel.toml that differ from them only in the layout path. The
-first pass is the layout as it stood before the changes of sections 3 and 4.
+The checks below were run on this drawing with `make lvs-views layout
+extracted` followed by `signoff run signoff/integrator1.toml`, which ended
+SIGNOFF PASS.
 
-| Check                                   | First pass                     | Second pass                    |
-|-----------------------------------------|--------------------------------|--------------------------------|
-| DRC, kit KLayout deck and Magic's full rules | 0 errors                  | 0 errors                       |
-| LVS against build/lvs/integrator1.spice | match                          | match                          |
-| Cell area                               | 5476.5 um2                     | 5218.1 um2                     |
-| Extracted netlist                       | 22147 bytes, 153 devices, 294 capacitors | 21855 bytes, 153 devices, 283 capacitors |
-| Wiring capacitance, all nets            | 651.5 fF                       | 574.5 fF                       |
-| Planted fault ci1_staple_missing        | LVS fails, as it must          | LVS fails, as it must          |
+| Check                                                  | Result                                          |
+|--------------------------------------------------------|-------------------------------------------------|
+| DRC, kit KLayout deck and Magic's full rules           | 0 errors                                        |
+| LVS against build/lvs/integrator1.spice                | match                                           |
+| Extracted netlist                                      | 118 MOSFETs, 19 MIMs, 2 resistors, 442 wiring capacitors, 713.0 fF |
+| Planted fault ci1_staple_missing (one Ci1 via to the SUM ladder left out) | LVS fails, as it must           |
+| Mirrored abutment, kit KLayout deck                    | 0 errors                                        |
+| OTA cell alone, DRC and LVS against its schematic      | 0 errors, match                                 |
+| OTA cell, mirrored abutment                            | 0 errors                                        |
 
-The phase margins are listed below in degrees. Each is the least of the
-hold, transfer and reset loops of OTA1, and in every case the least is the
-reset loop. The rows at 1.60 V come from `signoff sim` with
-`--at vdd=1.60`. The channel's OTA2 loops do not depend on this cell's
-wiring and read 74.86, 84.23 and 67.37 deg both times. With no wiring at
-all (`--schematic`) the cell's bench reads 65.02 deg at ff.
+The abutment checks read a GDS holding the cell with a mirrored copy on each
+side (x -20 to 40), run through the kit's KLayout deck on one thread. The
+OTA alone was checked with `signoff run --only drc,lvs` on a configuration
+that lists only the cell `ota` with its schematic.
 
-| Bench                                   | Corner          | First pass | Second pass |
-|-----------------------------------------|-----------------|------------|-------------|
-| integrator1 stability                   | tt              | 63.75      | 68.50       |
-|                                         | ss              | 77.10      | 81.93       |
-|                                         | ff              | 56.57      | 61.13       |
-|                                         | ff at 1.60 V    | 57.00      | 61.39       |
-| channel stability, OTA1                 | tt              | 63.74      | 68.49       |
-|                                         | ss              | 76.89      | 81.69       |
-|                                         | ff              | 56.63      | 61.21       |
-|                                         | ff at 1.60 V    | 57.07      | 61.47       |
+The phase margins are listed below in degrees. The rows of integrator1 alone
+come from `signoff run` and from `signoff sim signoff/integrator1.toml
+stability --corner ff --at vdd=1.60`. The channel rows come from `signoff
+sim signoff/channel.toml stability --corner C`, which simulates
+build/extracted/integrator1_merged.spice, so they were run after `make
+extracted`. With no wiring at all (`--schematic`) the cell's bench reads
+65.02 deg in reset at ff, and the first drawing read 61.13 deg there.
+
+| Bench                    | Corner        | Hold  | Transfer | Reset |
+|--------------------------|---------------|-------|----------|-------|
+| integrator1 stability    | tt            | 84.87 | 90.63    | 69.18 |
+|                          | ss            | 89.09 | 92.25    | 83.08 |
+|                          | ff            | 77.40 | 83.40    | 61.79 |
+|                          | ff at 1.60 V  | 76.36 | 81.99    | 62.08 |
+| channel stability, OTA1  | tt            | 85.48 | 90.86    | 69.18 |
+|                          | ss            | 89.40 | 92.37    | 82.88 |
+|                          | ff            | 78.11 | 83.73    | 61.85 |
+|                          | ff at 1.60 V  | 76.99 | 82.28    | 62.15 |
+
+The OTA cell alone, extracted and placed in the integrator1 stability bench
+around the schematic of the rest of the integrator, reads 64.01 deg in reset
+at ff, against 63.01 deg for the first drawing's OTA measured the same way.
 
 The wiring capacitance of the sensitive nodes is listed below, as the sum of
-every capacitor on the node in the extracted netlist.
+every capacitor on the node in build/extracted/integrator1.spice, which
+`signoff extract signoff/integrator1.toml integrator1` writes. The first
+drawing's figures come from its second pass.
 
-| Node  | First pass (fF) | Second pass (fF) | Largest parts after (fF)                 |
-|-------|-----------------|------------------|------------------------------------------|
-| OUT   | 81.0            | 54.9             | CZ 12.5, IB 11.5, VSS 11.3, VDD 8.7      |
-| TAIL  | 50.4            | 17.4             | IB 5.5, VDD 4.8, INN 2.7, VCMI 1.6       |
-| X     | 20.1            | 9.4              | VSS 3.4, VCMI 2.2, VDD 1.0, OUT 0.9      |
-| D1    | 14.9            | 8.1              | VSS 2.1, INN 1.8, VDD 1.6, TAIL 0.8      |
-| SUM   | 43.1            | 41.7             | PLATE 24.4, VSS 6.7, TOP 3.7, OUT 2.8    |
-| INN   | 14.9            | 13.6             | VDD 5.0, TAIL 2.7, D1 1.8, VCMI 1.5      |
-| TOP   | 19.7            | 17.3             | BOT 5.0, SUM 3.7, VCMI 2.8, VSS 1.9      |
-| PLATE | 50.4            | 49.0             | SUM 24.4, VSS 12.8, VCMO 2.7, OUT 2.7    |
+| Node  | Wiring (fF) | First drawing (fF) | Largest parts (fF)                        |
+|-------|-------------|--------------------|-------------------------------------------|
+| OUT   | 52.6        | 54.9               | CZ 13.0, IB 12.7, VDD 9.1, VSS 3.9, PLATE 3.3 |
+| TAIL  | 19.4        | 17.4               | IB 5.8, VDD 4.1, OUT 2.9, VCMI 1.9, INN 1.8 |
+| X     | 11.3        | 9.4                | VSS 3.4, VCMI 2.2, TAIL 1.3, VDD 1.3, D1 0.9 |
+| D1    | 8.6         | 8.1                | INN 2.7, VSS 1.6, VDD 1.4, TAIL 1.3, X 0.9 |
+| SUM   | 53.1        | 41.7               | PLATE 25.8, VSS 12.0, TOP 4.5, OUT 2.8, VCMO 2.1 |
+| INN   | 13.7        | 13.6               | VCMI 3.6, D1 2.7, VDD 2.7, TAIL 1.8, VSS 1.3 |
+| TOP   | 19.9        | 17.3               | BOT 4.7, SUM 4.5, VCMI 3.1, VSS 2.4, TSEL 1.4 |
+| PLATE | 59.7        | 49.0               | SUM 25.8, VSS 11.9, VCMO 4.7, BOT 3.5, OUT 3.3 |
+| CZ    | 16.8        |                    | OUT 13.0, VSS 1.4, VDD 1.2                |
 
-Most of SUM to PLATE and TOP to BOT is the fringe of the top plate over the
-larger bottom plate of each unit, 2.4 and 2.6 fF a unit. Both capacitors see
-it alike, so the ratio of Cs1 to Ci1 moves by 0.4 %.
+The coupling of these nodes to the control tracks and jumpers is listed
+below from the same netlist. D1, X, TAIL and INN have less than 0.1 fF to
+any control net.
 
-## 7. Failures met
+| Node  | Control coupling (fF)                                   |
+|-------|---------------------------------------------------------|
+| PLATE | TSEL 1.9, RSTB 1.9, PH2D 1.1, RST 1.0, PH2 0.6          |
+| TOP   | TSEL 1.5, PH2 0.4, PH1 0.3                              |
+| OUT   | RSTB 0.9, RST 0.5, TSEL 0.4                             |
+| BOT   | TSEL 0.6, PH1D 0.6                                      |
+| SUM   | PH2 0.5, RST 0.4                                        |
 
-The failures below were met while the layout was drawn, each with its cause
-and its fix. The last eight rows come from the second pass, which cut the
-parasitics.
+PLATE's share comes from the outer columns of the array over the tracks and
+from the reset switches' own enable wiring. PLATE is driven from OUT through
+S7 whenever the integrator works, and TSEL holds still through a row.
+
+## 8. Failures met
+
+### 8.1 First drawing
+
+The first drawing was 110 um wide and 47.4 um tall. The failures met there,
+each with its cause and fix, are kept below. The last rows come from its
+second pass, which cut the parasitics.
 
 | Failure                                          | Cause                                                                  | Fix                                                        |
 |--------------------------------------------------|------------------------------------------------------------------------|------------------------------------------------------------|
@@ -230,3 +297,24 @@ parasitics.
 | X and D1 no lower with the pair at 3.1 um pitch | the stripes' coupling fell less than the longer tracks added           | fingers moved onto one shared diffusion                    |
 | D1 and X rose with half-length contacts (diffcov 50) | every via had to sit within 1.25 um of the row's centre, which crowded the tracks | full-length contacts with a metal-1 pad only at each via |
 | Fault run of a copied configuration passed LVS   | its build command `make layout` writes build/layout, not the copy's layout path | the copy's fault builds with the same BUILD folder |
+
+### 8.2 Drawing at the 20 um pitch
+
+The failures below were met while the cell was redrawn at the column pitch.
+
+| Failure                                          | Cause                                                                  | Fix                                                        |
+|--------------------------------------------------|------------------------------------------------------------------------|------------------------------------------------------------|
+| LVS found one extra pfet_01v8_lvt, gate on IB and both sides on VDD | the spare end fingers of rows 1, 5 and 9 shared the M0 column's poly, and a dummy is dropped only with every terminal on one net | the dummies' gates cut from the column and tied to VDD at the block ends, row 5 drawn with four fingers |
+| Poly spacing in the cut column (poly.2)          | the generator's 0.13 um end caps of two rows 0.04 um apart in a 0.3 um gap | the gaps beside rows 1, 5 and 9 widened to 0.5 um     |
+| Poly notch under the bridge to the M0 column (poly.2) | the narrowed column poly left a 0.02 um slot beside an end cap    | the column drawn at full finger width in the wide gaps     |
+| Poly to diffusion at row 5 (Magic poly.4)        | the column poly's corner touched row 5's last stripe                   | the column poly stopped 0.1 um short of row 5              |
+| NMOS row against the substrate taps (difftap.3, poly.5) | a device with a gate contact on one side only is centred on its poly, 0.155 um off its diffusion | NMOS devices placed 0.155 um higher           |
+| Implant spacing between abutted copies (nsdm.1, psdm.1) | taps 0.2 um from the side edges put their implants 0.075 um from the edge | taps 0.32 um from the side edges, since taps run to the edge break the n-well enclosure of the cell alone (Magic diff/tap.10) |
+| Tcl error: `track(RSTB)` is no array             | the OTA script left its loop variable `track` behind                   | loop rewritten, the integrator's array named `control`     |
+| Contact spacing on the shared VDD rail (licon.2, ct.2, li.3) | row B's and the multiplexer's tap contacts overlapped on different grids | the rows abut without overlapping rails, 1.02 um taller |
+| Metal-2 spacing at the TSEL jumper (m2.2)        | its via pad on the TSEL track stood 0.11 um from the multiplexer's COL line | multiplexer moved 0.05 um to the right                |
+| Metal-3 spacing of jumpers and reference lines (m3.2) | via pads 0.33 um tall on 0.3 um lines at 0.6 um pitch             | jumpers at 0.65 um pitch, reference lines 0.35 um wide with turned vias |
+| Metal-3 area at the VREFL via stack (m3.6)       | via2 and via3 stacked with no metal 3 of their own                     | a 0.5 um metal-3 pad                                       |
+| Metal-4 spacing at BOT's via into the multiplexer (m4.2) | the VREFH drop stood 0.285 um from the via pad                  | drop moved to x 13.45                                      |
+| Channel margins did not change after the redraw  | the channel simulates build/extracted/integrator1_merged.spice, which `make layout` does not renew | `make extracted` after `make layout`  |
+| Channel stability at ss gave no value, the comparator off its decision in the operating point | with the first drawing's merged netlist the operating point left the comparator latch in its other state | none needed with this drawing, whose ss run holds the decision, but the bench's operating point stays a hazard |
