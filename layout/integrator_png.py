@@ -1,5 +1,5 @@
 # ============================================================================
-# integrator1_png.py  Picture of the integrator1 layout
+# integrator_png.py  Picture of a drawn integrator layout
 # ============================================================================
 
 import os
@@ -19,10 +19,12 @@ LAYERS = [
     (70, 20, 0x00897B, "met3"),
     (89, 44, 0x6D4C41, "capm"),
     (71, 20, 0xFDD835, "met4"),
+    (72, 20, 0x90A4AE, "met5"),
 ]
 
-WIDTH = 1400
-HEIGHT = 620
+# Both integrators are drawn at one scale, so their pictures compare.
+PIXELS_PER_UM = 7
+MARGIN_UM = 2
 
 
 def main(gds, png):
@@ -46,8 +48,12 @@ def main(gds, png):
         properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
 
-    view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    box = view.cellview(index).layout().top_cell().dbbox()
+    box = box.enlarged(MARGIN_UM, MARGIN_UM)
+    view.zoom_box(box)
+    width = round(box.width() * PIXELS_PER_UM)
+    height = round(box.height() * PIXELS_PER_UM)
+    view.save_image(png, width, height)
     size = os.path.getsize(png)
     if size > 200_000:
         sys.exit(f"{png} is {size} bytes, over 200 kB")
@@ -56,5 +62,5 @@ def main(gds, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: integrator1_png.py LAYOUT.gds OUT.png")
+        sys.exit("usage: integrator_png.py LAYOUT.gds OUT.png")
     main(sys.argv[1], sys.argv[2])
