@@ -33,7 +33,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # wire capacitors (lvs_ignore), because its extraction carries the real ones.
 LVS_CELLS := ota tgate input_mux
 
-DRAWN      := integrator1
+DRAWN      := integrator1 integrator2
 
 lvs-views: $(DRAWN:%=$(BUILD)/lvs/%.spice)
 

@@ -51,7 +51,7 @@ xint1      COL COL 0 VREFH VREFL VCMI VCMO V1 INN1 SUM1
 +          PH1 PH1D PH2 PH2D VDD 0 RST RSTB IB1 VDD 0 integrator1
 xint2      V1 VREFH VREFL VCMI VCMO V2 INN2 SUM2
 +          PH1 PH1D PH2 PH2D VDD 0 RST RSTB IB2 VDD 0 integrator2
-xcomp      V2 VCMO PH1 0 Q QB VDD 0 comparator
+xcomp      V2 VCMO PH1 VDD Q QB VDD 0 comparator
 
 * wire estimates of channel.spice
 cw_v1      V1  0 15f
@@ -141,21 +141,20 @@ iprobe_ota2_reset 0 sum_ota2_reset dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Starting levels
 * ----------------------------------------------------------------------------
-* In ph1 the comparator evaluates with v2 on VCMO, where gmin stepping lands
-* on the latch's metastable point and its huge small-signal gain disturbs
-* every loop of the path. The starting levels let the first Newton
-* iteration converge, and they put the latch in the decision that D holds
-* (SA_P low). The analysis checks that it stayed there.
+* The comparator is held preset through FORCE, so its StrongARM precharges
+* and its SR latch holds d = +1 while it loads v2. Evaluating with v2 on
+* VCMO, it has a metastable point that gmin stepping reaches at ss with both
+* integrators extracted, whatever the starting levels, and whose huge
+* small-signal gain disturbs every loop of the path. The analysis checks
+* that the latch holds Q high.
 .nodeset v(v1_ota1_hold)=0.85 v(v2_ota1_hold)=0.85 v(inn_ota1_hold)=0.35
 +        v(sum_ota1_hold)=0.35 v(joint_ota1_hold)=0.35
-+        v(xpath_ota1_hold.xcomp.sa_p)=0 v(xpath_ota1_hold.xcomp.sa_n)={vdd}
 .nodeset v(v1_ota1_transfer)=0.85 v(v2_ota1_transfer)=0.85 v(inn_ota1_transfer)=0.35
 +        v(sum_ota1_transfer)=0.35 v(joint_ota1_transfer)=0.35
 .nodeset v(v1_ota1_reset)=0.35 v(v2_ota1_reset)=0.35 v(inn_ota1_reset)=0.35
 +        v(sum_ota1_reset)=0.35 v(joint_ota1_reset)=0.35
 .nodeset v(v1_ota2_hold)=0.85 v(v2_ota2_hold)=0.85 v(inn_ota2_hold)=0.35
 +        v(sum_ota2_hold)=0.35 v(joint_ota2_hold)=0.35
-+        v(xpath_ota2_hold.xcomp.sa_p)=0 v(xpath_ota2_hold.xcomp.sa_n)={vdd}
 .nodeset v(v1_ota2_transfer)=0.85 v(v2_ota2_transfer)=0.85 v(inn_ota2_transfer)=0.35
 +        v(sum_ota2_transfer)=0.35 v(joint_ota2_transfer)=0.35
 .nodeset v(v1_ota2_reset)=0.35 v(v2_ota2_reset)=0.35 v(inn_ota2_reset)=0.35
@@ -174,8 +173,8 @@ save none
 foreach loop $loops
   save v(v1_{$loop}) v(v2_{$loop}) v(sum_{$loop}) v(inn_{$loop}) vprobe_{$loop}#branch
 end
-save v(xpath_ota1_hold.xcomp.sa_p) v(xpath_ota1_hold.xcomp.sa_n)
-save v(xpath_ota2_hold.xcomp.sa_p) v(xpath_ota2_hold.xcomp.sa_n)
+save v(xpath_ota1_hold.q) v(xpath_ota1_hold.qb)
+save v(xpath_ota2_hold.q) v(xpath_ota2_hold.qb)
 
 * ----------------------------------------------------------------------------
 * Operating point
@@ -208,10 +207,10 @@ foreach loop $loops
 end
 foreach loop ota1_hold ota2_hold
   let decision = 0
-  let decision = v(xpath_{$loop}.xcomp.sa_n) - v(xpath_{$loop}.xcomp.sa_p)
+  let decision = v(xpath_{$loop}.q) - v(xpath_{$loop}.qb)
   echo comparator_{$loop}_v = $&decision
   if decision < 0.5 * vdd_cs
-    echo stability: $loop has the comparator off its decision in the operating point
+    echo stability: $loop has the comparator latch off its preset in the operating point
     let failed = 1
   end
 end

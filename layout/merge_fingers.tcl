@@ -9,8 +9,8 @@
 # evaluation is most of a channel run. Fingers with the same model, length,
 # gate, body and pair of diffusion nets become one device with the summed
 # width, finger count and junction areas, which is how the schematic
-# describes them. Every other line, the parasitic capacitors included, is
-# copied unchanged.
+# describes them. Every other line, the parasitic capacitors and the shorted
+# dummies included, is copied unchanged.
 
 namespace eval merge {
     variable mos_models {
@@ -79,6 +79,13 @@ proc merge::mosfet {line} {
 # Merging
 # ----------------------------------------------------------------------------
 
+# Dummies with drain, gate and source on one rail stay single fingers as
+# drawn. Merged, they would take a model bin that no schematic device uses.
+proc merge::shorted {device} {
+    expr {[dict get $device drain] eq [dict get $device gate]
+          && [dict get $device gate] eq [dict get $device source]}
+}
+
 proc merge::key {device} {
     set ends [lsort [list [dict get $device drain] [dict get $device source]]]
     list [dict get $device model] [dict get $device l] [dict get $device gate] \
@@ -125,7 +132,7 @@ proc merge::netlist {text} {
             incr subcircuits
         }
         set device [mosfet $line]
-        if {$device eq ""} {
+        if {$device eq "" || [shorted $device]} {
             lappend output [list line $line]
             continue
         }

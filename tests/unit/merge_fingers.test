@@ -49,10 +49,14 @@ test other-length {a finger of another length stays apart} -body {
     list [lindex [merged_line X4] end-1] [lindex [merged_line X5] end-1]
 } -result {l=1 l=0.5}
 
-test count {six MOSFETs of the case become four} -body {
+test count {eight MOSFETs of the case become six} -body {
     set text [case_text extracted_fingers.spice]
     list [merge::count $text] [merge::count [merge::netlist $text]]
-} -result {6 4}
+} -result {8 6}
+
+test dummies {shorted dummies stay single fingers as drawn} -body {
+    list [merged_line X7] [merged_line X8]
+} -result {{X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1} {X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1}}
 
 test others-copied {capacitors and the MIM are copied unchanged} -body {
     set text [merge::netlist [case_text extracted_fingers.spice]]
