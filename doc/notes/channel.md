@@ -117,3 +117,11 @@ capacitor. The same run with the merged integrator1 took 704.2 s, with
 and A3 values within 10 counts (0.16 LSB) of the unmerged run at 10 MHz.
 The phase margin of OTA1 in reset at ff reads 61.2 deg either way. No row,
 corner, sample or time step was changed.
+
+With both integrators drawn at the column pitch and extracted, the merged
+netlists hold 66 and 72 MOSFETs (118 and 124 before merging, shorted
+dummies left as drawn). The run at tt then took 612.5 s, with 400.9 s of
+device evaluation, 189,260 accepted and 60,432 rejected timepoints; the
+20 MHz run took 552.3 s and the run at 1.60 V 602.3 s (one `signoff sim`
+at tt, three runs side by side). The channel bench's time-out is set to
+25 minutes from these figures.
