@@ -182,15 +182,16 @@ below.
 
 | Corner     | OTA1 reset margin (deg) | OTA2 reset margin (deg) | c     | Channel error (% FS), zero (LSB) |
 |------------|-------------------------|-------------------------|-------|----------------------------------|
-| ss_1v98    | 75.05                   | 81.46                   | 2.517 | not run                          |
-| ff_1v60    | 61.47                   | 66.83                   | 2.522 | 0.75, 0 (CI row)                 |
-| ss_rc_low  | 67.72                   | 70.30                   | 2.521 | not run                          |
-| ff_rc_high | 73.36                   | 80.14                   | 2.582 | 0.81, 0                          |
+| ss_1v98    | 75.05                   | 81.46                   | 2.531 | not run                          |
+| ff_1v60    | 61.47                   | 66.83                   | 2.546 | 0.75, 0 (CI row)                 |
+| ss_rc_low  | 67.72                   | 70.30                   | 2.540 | not run                          |
+| ff_rc_high | 73.36                   | 80.14                   | 2.534 | 0.81, 0                          |
 
 OTA1 in reset is the least loop at every crossing, and no crossing is below
-the ff corner's 61.2 deg. The coefficient c reads 2.582 at ff_rc_high,
-outside the 2.45 to 2.55 of the project row loop_c, which holds at the
-three corners (section 3.6).
+the ff corner's 61.2 deg. The c column was read again with the coefficients
+bench of section 3.6, on the redrawn integrator1 layout current at that run,
+and lies within the 2.45 to 2.55 of the project row loop_c at every
+crossing. The first reading of 2.582 at ff_rc_high was a fault of the bench.
 
 ## 3. Misses and open items
 
@@ -247,15 +248,113 @@ of section 2.5.
 
 ### 3.6 Coefficient reading at ff_rc_high
 
-With integrator1 extracted the coefficients bench reads c = 2.582 at
-ff_rc_high. Its input steps give a1 = 0.1952 while its DAC steps give
-0.1999, and a2 reads 0.486, although integrator2 is a schematic here and
-reads 0.497 at the same corner when integrator1 is a schematic too. The
-held levels are flat from 0.2 to 0.45 of each ph1, so the readings are not
-cut short by settling. The cause is not found yet. The channel converts
-within 0.81 % FS and reads 0 LSB at zero at that crossing, so the loop
-itself is not upset. The reading stands in signoff/pending as
-crossing_loop_c_ff_rc_high.
+With integrator1 extracted the coefficients bench read c = 2.582 at
+ff_rc_high. Its input steps gave a1 = 0.1952 and its DAC steps 0.1999, and
+a2 moved from 0.497 to 0.486 when only integrator1 went from schematic to
+extracted, although integrator2 is driven from the bench (review finding
+R18). The channel converted within 0.81 % FS at that crossing, where a real
+input-to-DAC error of 2.4 % would have cost about 2 % FS, so the bench was
+suspect. Two faults of the bench were found, and no coupling through a node
+that the halves shared.
+
+The first fault was numerical. The deck ran at ngspice's default reltol of
+1e-3, which lets each step err by up to about 1 mV, and the error follows
+the time steps of the whole deck. Any change anywhere in the deck then moved
+both integrators' readings, even a change of line order. The bench was
+rebuilt with one suspect at a time given to integrator2's half alone, each
+deck run at ff_rc_high with integrator1 extracted (the layout before its
+redraw), at both tolerances. The table below gives the difference of a1
+from a1_dac and a2, both fitted to the levels sampled in each step.
+
+| Deck                                    | a1 - a1_dac, 1e-3 | a2, 1e-3 | a1 - a1_dac, 1e-4 | a2, 1e-4 |
+|-----------------------------------------|-------------------|----------|-------------------|----------|
+| bench as it was                         | -0.69 %           | 0.4937   | +0.07 %           | 0.4968   |
+| bench as it was, integrator1 schematic  | +1.00 %           | 0.5071   | +0.09 %           | 0.4969   |
+| same deck with its lines reordered      | -2.49 %           | 0.4848   | +0.07 %           | 0.4968   |
+| own VREFH and VREFL                     | -1.85 %           | 0.4884   | +0.06 %           | 0.4967   |
+| own VCMI and VCMO                       | -1.41 %           | 0.4897   | +0.08 %           | 0.4969   |
+| own clock generator                     | -0.06 %           | 0.4957   | +0.11 %           | 0.4968   |
+| own D, DB and RST                       | -0.69 %           | 0.4937   | +0.09 %           | 0.4969   |
+| own supply and bias                     | -0.13 %           | 0.4958   | +0.07 %           | 0.4968   |
+| all of the above                        | -0.06 %           | 0.4958   | +0.09 %           | 0.4969   |
+| all of the above, integrator1 schematic | -0.27 %           | 0.4959   | +0.08 %           | 0.4966   |
+
+At 1e-3 the difference ran from -2.49 to +1.00 % and a2 from 0.4848 to
+0.5071 over decks that hold the same circuit or give one node to one half,
+with no order among the suspects. At 1e-4 no shared node moved a1, a1_dac
+or a2 by more than 0.05 %, and a2 no longer follows integrator1's netlist.
+A reltol of 1e-5, or a 0.1 ns step limit, reads within 0.03 % of 1e-4. The
+reset levels that the model takes as r1 and r2 moved too, by 8 and 20 mV.
+
+The second fault came with the redrawn integrators. At 1e-4 the redrawn
+integrator1 still read its input and DAC steps 0.40 % apart, and the four
+steps missed the three-parameter fit by 0.30 mV, against 0.05 % and 4 uV
+for the schematic. Its extraction holds 1.33 fF from the Cs1 bottom plate
+straight to the summing node. Such a path keeps no charge over a cycle whose
+plate returns to its level, but COL stepped inside a read cycle, and the
+step put 1.33 fF times 0.4 V on Ci1. With COL held across every read cycle
+and changed in one that is not read, the two readings agree within 0.001 %
+and the fit within 13 uV. The drawn integrator2 holds 1.12 fF from the Cd2
+bottom plate to its summing node, and that plate's ph1 level follows d.
+With d changing inside read cycles, k2 read 0.1274 against 0.1247 for the
+schematic, and 0.1248 once every read step began and ended at the same d.
+In the channel COL is steady through a conversion, and the steps that d
+puts through such a path sum to the difference of its first and last
+levels, so neither is a coefficient of the loop.
+
+The bench now differs from the first one as listed below.
+
+- reltol is 1e-4.
+- The input is high in cycles 3 to 8 and low from cycle 9, and d is +1 in
+  cycles 3 to 5 and 9 to 10 and -1 in 6 to 8 and 11 to 12. The steps of
+  cycles 4, 6, 9 and 11 are read, each of which begins and ends at the
+  same input and d.
+- Each half has its own supply, references, bias cell, clock generator, D,
+  DB and RST. The phases, D, DB and RST carry the channel's wire estimates,
+  and integrator1's half also loads its integrator2 with the comparator. A
+  copy of integrator1 added to the phases of integrator2's half moved a2 by
+  less than 0.02 %, so that half has none.
+- D changes 10 ns after the rising CLK edge, after PH1 has risen at every
+  corner, as the comparator's decision does.
+- COL and IN - VCMO are read where PH1D falls, and VREFH and VREFL just
+  before PH2 falls. Reading the inputs where PH1 falls moves a2 by 0.04 %.
+  The small cross terms of sampled levels that are not exactly equal are
+  solved with the sums and differences.
+- The new figure a1_mismatch_pct is 100 (a1 / a1_dac - 1).
+
+The readings of the revised bench are listed below, with integrator1
+extracted from its redrawn layout and its fingers merged, as
+signoff/channel.toml simulates it (`signoff sim` of the coefficients bench
+through that configuration at tt, ss and ff, and through a copy of
+benches/crossings.toml that adds integrator1 in the same way at the
+crossings).
+
+| Corner                  | a1     | a1_dac | a1_mismatch_pct | a2     | Cd2 / Ci2 | c     |
+|-------------------------|--------|--------|-----------------|--------|-----------|-------|
+| tt                      | 0.1967 | 0.1968 | -0.06           | 0.4985 | 0.1247    | 2.541 |
+| ss                      | 0.1973 | 0.1974 | -0.06           | 0.4986 | 0.1245    | 2.530 |
+| ff                      | 0.1963 | 0.1962 | +0.03           | 0.4988 | 0.1247    | 2.548 |
+| ss_1v98                 | 0.1971 | 0.1971 | +0.00           | 0.4994 | 0.1246    | 2.531 |
+| ff_1v60                 | 0.1962 | 0.1965 | -0.14           | 0.4984 | 0.1247    | 2.546 |
+| ss_rc_low               | 0.1962 | 0.1965 | -0.11           | 0.5001 | 0.1248    | 2.540 |
+| ff_rc_high              | 0.1973 | 0.1972 | +0.06           | 0.4975 | 0.1243    | 2.534 |
+| ff_rc_high, schematic   | 0.1998 | 0.1997 | +0.08           | 0.4974 | 0.1243    | 2.503 |
+
+The two readings of a1 agree within 0.14 % everywhere. What remains changes
+sign between corners and moved by up to 0.1 % when the order of the read
+steps was changed, so it is at the bench's resolution. Taken as real, 0.14 %
+would move the 0.65 V row by about 0.1 % FS. With integrator2 extracted
+from its drawn layout as well, the readings of a1 still agree within 0.10 %
+at tt, ss, ff and ff_rc_high, and c reads 2.552, 2.541, 2.562 and 2.545,
+because a2 falls to 0.497.
+
+The redrawn integrator1 reads a1 0.7 to 0.9 % lower than the one before it
+(0.1982 to 0.1988 at tt, ss and ff, read at 1e-4 with the halves apart), so
+c reads 2.548 at ff against the 2.55 of loop_c. Its extraction holds
+4.68 fF from the Cs1 bottom plate to its top plate beside Cs1 (5.04 fF
+before) and 25.8 fF from the summing node to the far plate of Ci1 beside
+Ci1 (24.4 fF before). The pending row crossing_loop_c_ff_rc_high no longer
+fails.
 
 ## 4. Agreement with earlier figures
 

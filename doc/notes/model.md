@@ -24,18 +24,20 @@ The model command (benches/model.tcl) sets every parameter from block
 simulations at its own corner, with integrator1 extracted. Its sources are
 listed in the following table.
 
-| Parameter              | Bench            | Reading                                               |
-|------------------------|------------------|-------------------------------------------------------|
-| a1, a1_dac, a2, k2     | coefficients.sp  | four steps of each integrator, sums and differences   |
-| e1, e2                 | coefficients.sp  | mean of the four steps, whose inputs average to zero  |
-| r1, r2                 | coefficients.sp  | first step after reset, less its expected size         |
-| gain1_db, gain2_db     | ota_gain.sp      | least DC gain of each OTA over 0.50 to 1.20 V          |
-| high1, low1, high2, low2 | ota_swing.sp   | output range where each OTA's gain stays above 40 dB   |
-| trip                   | comparator.sp    | trip point of the search, in the second evaluation     |
-| VREFH, VREFL, VCMO     | model_row.sp     | averages at the channel pins during the row            |
+| Parameter                | Bench           | Reading                                                  |
+|--------------------------|-----------------|----------------------------------------------------------|
+| a1, a1_dac, a2, k2       | coefficients.sp | four steps of each integrator against the sampled levels |
+| e1, e2                   | coefficients.sp | mean of the four steps less the sampled inputs' share    |
+| r1, r2                   | coefficients.sp | first step after reset, less its expected size           |
+| gain1_db, gain2_db       | ota_gain.sp     | least DC gain of each OTA over 0.50 to 1.20 V            |
+| high1, low1, high2, low2 | ota_swing.sp    | output range where each OTA's gain stays above 40 dB     |
+| trip                     | comparator.sp   | trip point of the search, in the second evaluation       |
+| VREFH, VREFL, VCMO       | model_row.sp    | averages at the channel pins during the row              |
 
 The coefficients are read at the clock rate, so incomplete settling of a
-transfer shows as a smaller ratio. The leak comes from the OTA gain and not
+transfer shows as a smaller ratio. Each input is read where its switch
+opens and each reference where the transfer ends, and the bench runs at a
+reltol of 1e-4 (section 2.4). The leak comes from the OTA gain and not
 from a step, because it is 1e-4 to 3e-4 a cycle and a step bench reads it no
 better than its own offsets.
 
@@ -75,3 +77,30 @@ codes are equal either way.
 The comparator bench prints its trip point even when the search did not
 bracket a decision, and then prints a decision time of 1e9 ns. The model
 command takes a trip point only with a decision time below 100 ns.
+
+### 2.4 Parameters read at the default tolerance
+
+The coefficients bench ran at ngspice's default reltol of 1e-3, where each
+step of an integrator erred by up to about 1 mV and the error followed the
+time steps of the whole deck. At ff with res and cap high, a1 and a1_dac
+then differed by up to 2.5 %, a2 moved by 1.8 % between two decks that
+held the same circuit in another line order, and the reset levels r1 and
+r2 were 8 and 20 mV off (review finding R18, Crossings design note,
+section 3.6). The bench now
+runs at 1e-4, which reads within 0.03 % of 1e-5, holds the input and d
+steady across every read step, and gives each integrator its own
+references, clocks and decision lines. The two readings of a1 agree within
+0.14 % at every corner and crossing.
+
+With the revised bench and both integrators extracted from their drawn
+layouts, the model command reads the figures below (`signoff sim` of the
+model bench at ss and at ff, through signoff/channel.toml with integrator2
+listed beside integrator1).
+
+| Corner | a1, a1_dac       | r1, r2 (mV)    | agreement_lsb | inl_lsb |
+|--------|------------------|----------------|---------------|---------|
+| ss     | 0.1973, 0.1974   | -15.6, -33.9   | 0.797         | 0.392   |
+| ff     | 0.1963, 0.1962   | -12.6, -30.8   | 1.484         | 0.468   |
+
+The transistor row of the agreement (model_row.sp) still runs at the
+default tolerance, and its share of the agreement figure was not measured.
