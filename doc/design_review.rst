@@ -200,6 +200,138 @@ project now.
      - The flow bench, slack_slow and slack_fast with both CLK edges timed
        and a 5 % derate.
      - Built
+   * - R17
+     - The flow gave d an input delay of 10 ns from CLK, called half the
+       comparator's 20 ns limit, but that limit and the 1.67 ns measured
+       count from PH1, which rises about 6 ns after CLK at ss, 1.60 V,
+       -20 C. A comparator that met its own limit would put d past the
+       falling edge while the flow still reported positive slack.
+     - Fragile margin
+     - The input delay of d counts from the CLK pin: CLK to PH1 (6.5 ns,
+       5.88 ns measured at ss), the decision at 1 mV through the SR latch
+       (3 ns, the 20 MHz share) and 0.5 ns for the d line. The flow also
+       times the logic on the ss_n40C_1v60 cells. That corner found a
+       setup miss of 0.534 ns from d through the A3 adder, so the
+       decimator now forms both candidate sums ahead of d, which only
+       selects one.
+     - Project rows clk_to_ph1 (clock generator bench at ss),
+       comparator_20mhz (30 samples at ss) and slack_slow_cold, with
+       slack_slow and slack_fast; the flow prints the slack of d at both
+       slow corners.
+     - Built
+   * - R18
+     - The coefficients bench read a1 = 0.1952 from its input steps and
+       0.1999 from its DAC steps at ff with res and cap high, and its a2
+       moved when only integrator1's netlist changed.
+     - Fragile measurement
+     - Two faults of the bench were found by experiment, no shared node:
+       the default reltol of 1e-3 let each step err by about 1 mV, a
+       figure that followed the time steps of the whole deck, and COL and
+       d changed inside read steps, where the drawn cells' direct coupling
+       from the sampling plates to the summing nodes added a step that
+       cancels in a conversion. The bench runs at reltol 1e-4, gives each
+       half its own supply, references, bias, clock generator and
+       controls, reads steps that start and end at the same input and d,
+       and reads COL and IN at the fall of PH1D.
+     - Project row a1_input_dac_match (within 0.3 % at every corner). The
+       readings agree within 0.14 % at tt, ss, ff and the four crossings
+       (crossings note, section 3.6).
+     - Built
+   * - R19
+     - The reason of logic_power_budget said that clock gating leaves
+       registers unknown under d_cosim until RESET_N, which holds for
+       every register, and did not give the gating trial's routed
+       figure.
+     - Minor
+     - The reason gives the gating trial as 43.9 uW synthesised and about
+       52 uW routed.
+     - None beyond the pending list.
+     - Built
+   * - R20
+     - At the falling CLK edge that ends the forced decision, FORCE might
+       fall before PH1 does, and the StrongARM would evaluate briefly
+       after the forced decision was taken. The channel bench's 1 ns
+       bridges hide the order.
+     - Possible race
+     - A deck drives the clock generator and the kit's transistor-level
+       cells of the routed FORCE path (clock buffers, dfrtn_1 and the
+       output buffer) from one CLK, with the comparator as the load.
+       FORCE falls 0.743 ns after PH1 at ss and 0.302 ns after it at ff
+       (0.249 ns worst of 8 samples at ff), so FORCE holds until PH1 has
+       fallen and the logic is unchanged. A latch in the comparator that
+       passes FORCE only while PH1 is low would remove the race for any
+       logic delay.
+     - Project rows force_release_margin (0.2 ns at ss and ff) and
+       force_release_no_evaluation (the comparator's internal clock below
+       0.2 V).
+     - Built
+   * - R21
+     - The noise estimate left out the kT/C that each reset leaves on Ci1,
+       which is drawn anew for each conversion and is not cancelled by
+       CDS.
+     - Minor
+     - The reset noise of Ci1 and Ci2 enters the loop one cycle ahead of
+       the first input (weights of m = 65), doubled in power by CDS. It
+       adds 36.2 uV rms at ss, 85 C.
+     - Unit tests of the noise command: 36.1 uV for 400 fF at 85 C,
+       202.5 uV with it giving 205.7 uV, and a negative power failing.
+     - Built
+   * - R22
+     - The stock sky130hd power grid refuses a core narrower than
+       28.74 um, so a 20 um logic die cannot be built.
+     - Blocking
+     - The logic of two adjacent columns is one cell 40 um wide.
+     - The flow routed at that floorplan, with the logic placed at pitch.
+     - Planned
+   * - R23
+     - Three 40 fF units with their contact strips across the column need
+       20.7 um, and the integrators came to 166 to 196 um against their
+       budgets.
+     - Serious
+     - Units placed with their strips along the column, mirrors in nine
+       rows of five fingers, switches in rows of five 3 um cells between
+       the control tracks. integrator1 is 146.3 um tall with its input
+       multiplexer and integrator2 149.4 um, both 20.0 um wide.
+     - DRC and LVS of both cells under signoff, and a DRC of each cell
+       with mirrored copies abutted at both sides (kit KLayout deck, run
+       once outside CI, clean).
+     - Built
+   * - R24
+     - Extracting integrator2 at the rate of integrator1 would take a
+       channel run to 994 to 1,182 s and leave CI short of its 14,400
+       core-seconds.
+     - Serious
+     - Where a channel run spends its time was read first (two thirds in
+       device evaluation, channel note, section 3). Every channel run
+       simulates signoff's extraction of both integrators with parallel
+       fingers merged, which keeps every wiring capacitor. A run at tt
+       takes 612 s with both integrators extracted, against 784 s before
+       with integrator1 alone. No row, corner or sample was dropped.
+     - The README's table of CI runs in core-seconds, from the final CI
+       run's folders, beside its wall time, and the channel bench's
+       25-minute time-out.
+     - Built
+   * - R25
+     - The victim's code is a staircase of about 1 LSB, so one victim
+       level cannot resolve a 0.5 LSB crosstalk limit, and two columns
+       give the victim only one neighbour.
+     - Serious
+     - The bench reads the victim's residue from v2 at each decision, with
+       three columns and the victim in the middle.
+     - The residue against the ideal loop with a known 0.05 LSB shift,
+       and the crosstalk row.
+     - Planned
+   * - R26
+     - The 12-bit mode needs 27.1 us at 10 MHz, and its 21-bit A3 is
+       slower on the cold slow cells, where the comparator's share of the
+       d budget is taken.
+     - Serious
+     - The 12-bit mode is a 20 MHz mode. The d path is timed on the
+       ss_n40C_1v60 cells as well as ss_100C_1v60.
+     - The cold slow timing is built with R17 (slack of d +11.969 ns
+       there with the 18-bit A3). The 12-bit mode and its widened
+       decimator are planned.
+     - Partly built
 
 Finding R8 comes from a second reading of the plan, after the first cut of
 the channel existed. Findings R9 to R12 come from a review of the first
@@ -207,36 +339,46 @@ channel's netlists, benches and logic against the specification and the
 plan, which ran one stability deck at tt and computed the rest from the
 kit's MIM model and a behavioural loop. Findings R13 to R16 come from
 building the model command, the logic testbench and the flow, with the
-planted faults run against them.
+planted faults run against them. Findings R17 to R21 come from a review of
+the drawn integrator1, the model and the flow, which ran one clock
+generator and comparator deck at ss, 1.60 V, -20 C. Findings R22 to R26
+come from a review of the plan for the drawn column, two columns and the
+modes, worked by arithmetic without simulation.
 
 2. Departures from the plan
 ---------------------------
 
-The fixes of R9 and R12 change three values of the plan, listed below. The
-loop equations are unchanged, with c = 5/2.
+The plan now carries the values that the fixes of R9 and R12 changed
+(a1 = 1/5, Cs2, Cd2 and Ci2 of 4, 1 and 8 units of 25 fF, VCMI at 0.35 V).
+The as-built design departs from the plan where listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 30 30 40
 
-   * - Quantity
+   * - Item
      - Plan
-     - Now
-     - Reason
-   * - a1 = Cs1 / Ci1
-     - 1/4 (100 fF / 400 fF)
-     - 1/5 (80 fF / 400 fF)
-     - R9 and R12
-   * - Cs2, Cd2, Ci2
-     - 100, 31.25, 200 fF
-     - 100, 25, 200 fF (4, 1 and 8 units)
-     - R9
-   * - VCMI
-     - 0.30 V
-     - 0.35 V
-     - R12
-
-With a1 = 1/5 the state x1 is held on v1 = VCMO + a1 (0.5 V) x1, within
-VCMO +/- 0.31 V for ideal blocks, and x2 on v2 = VCMO + a1 a2 (0.5 V) x2,
-within VCMO +/- 0.23 V. The input and DAC ratio of integrator1 is exact as
-before, so the full scale and the decimator's weights are unchanged.
+     - As built, and why
+   * - Input multiplexer
+     - a block of its own, 20 um by 15 um, above integrator1
+     - the top row of integrator1's cell, because the multiplexer is part
+       of the integrator1 subcircuit; the cell with it is 146.3 um tall,
+       within the 175 um of integrator1 alone
+   * - PMOS mirror of the OTA
+     - nine rows of five fingers, dummies at the block ends
+     - nine rows, with a dummy at the ends of the first and last rows
+       only, and M0 in the fifth finger column of six rows, 8.2 um beside
+       the centroid of M5 and M7 (integrator1 layout note, section 4)
+   * - Metal use
+     - arrays between metal 3 and metal 4
+     - Ci1's top plates are joined by a metal-5 ladder, because the column
+       gaps of a 3-wide array have no room for SUM beside TOP, BOT and
+       PLATE on metal 4
+   * - Extracted netlists
+     - signoff's extraction, one MOSFET a finger
+     - the same extraction with parallel fingers merged, in every channel
+       run (R24)
+   * - Decimator
+     - A3 += s (2 (A2 + A1) + 5 (A1 + b))
+     - the same sum, with both candidates for b = 0 and b = 1 formed ahead
+       of d (R17)
