@@ -136,9 +136,9 @@ and gmin stepping reached the metastable point whatever starting levels
 were set, on the StrongARM and the SR latch alike. The comparator in the
 hold paths is now held preset through FORCE: its StrongARM precharges and
 its latch holds d = +1, which is the unique operating point. It still loads
-v2 with its input pair, whose gate capacitance differs from the decided
-state's by a few tenths of a femtofarad against about 60 fF of wiring on
-v2. The deck prints Q - QB and fails when it is below VDD / 2. The least
+v2 with its input pair. Its gate capacitance in precharge differs from
+the decided state's by an amount that was not measured, and it lies beside
+the 60.5 fF of wiring that integrator2's extraction puts on its output. The deck prints Q - QB and fails when it is below VDD / 2. The least
 margins are 69.03, 82.67 and 61.70 deg at tt, ss and ff (`signoff sim
 signoff/channel.toml stability`, both integrators extracted, one run
 each).
