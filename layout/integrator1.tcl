@@ -124,22 +124,27 @@ foreach x {3.9 16.1} {
     rect m3 [expr {$x - 2.36}] [unit_top 4] [expr {$x + 2.36}] $unit_bottom(5)
     rect m3 [expr {$x - 2.0}] [unit_top 3] [expr {$x - 1.0}] $unit_bottom(4)
 }
-foreach row {2 5} {
-    foreach {x1 x2} {6.16 7.74  12.26 13.84} {
-        rect m3 $x1 [expr {[unit_y $row] - 1.0}] $x2 [expr {[unit_y $row] + 1.0}]
-    }
+
+# The column-gap bridges sit at the strip end of the unit, clear of the SUM
+# bars over the top plates. Row 5 has no left bridge, because the TOP exit
+# runs up that gap.
+foreach {row x1 x2} {2 6.16 7.74  2 12.26 13.84  5 12.26 13.84} {
+    set toward [expr {[side $row] eq "D" ? -1 : 1}]
+    rect m3 $x1 [expr {[unit_y $row] + $toward * 2.09}] $x2 [expr {[unit_y $row] + $toward * 3.09}]
 }
 
 # bot and top of Cs1, apart in x so that they add no overlap to Cs1
 rect m3 10.8 [unit_top 3] 12.0 $unit_bottom(4)
 rect m4 8.6 [expr {[plate_y 3] + 1.865}] 9.8 [expr {[plate_y 4] - 1.865}]
 
-# sum ladder: a bar over each outer column and across rows 2 and 5
+# sum ladder: a bar over each outer column and across rows 2 and 5. The
+# right bar stops at row 4, since row 5 is joined by its cross bar and each
+# strip crossing adds about 0.6 fF of SUM to PLATE.
 set sum_x {4.4 15.6}
 set sum_low  66.6                   ;# row A track
 set sum_high [expr {$frame(row_b) + 5.1}]   ;# row B track
 rect m5 3.6 [expr {$sum_low - 0.8}] 5.2 [expr {$sum_high + 0.8}]
-rect m5 14.8 [expr {[plate_y 2] - 0.8}] 16.4 [expr {[plate_y 5] + 0.8}]
+rect m5 14.8 [expr {[plate_y 2] - 0.8}] 16.4 [expr {[plate_y 4] + 0.8}]
 foreach row {2 5} {
     rect m5 3.6 [expr {[plate_y $row] - 0.8}] 16.4 [expr {[plate_y $row] + 0.8}]
 }
@@ -147,6 +152,17 @@ foreach row {2 5} {
 # a via from every Ci1 top plate up to the ladder, by row and x
 foreach {row x} {2 4.4  2 10.0  2 15.6  3 4.4  3 15.6  4 4.4  4 15.6  5 4.4  5 10.0  5 15.6} {
     via via4 $x [plate_y $row]
+}
+
+# Matching strap: metal 5 on TOP over each Cs1 unit and its own strip. The
+# ladder, S9 and the TOP exit add about 2.9 fF a unit to Ci1, against 2.3 fF
+# a unit on Cs1 without the strap, which left a1 1.4 % low. The strap adds
+# 1.1 fF to TOP and BOT, so that both see the same routing per unit.
+foreach row {3 4} {
+    set toward [expr {[side $row] eq "D" ? -1 : 1}]
+    set edge   [expr {[side $row] eq "D" ? $unit_bottom($row) : [unit_top $row]}]
+    via via4 10.0 [plate_y $row]
+    rect m5 7.64 [expr {[plate_y $row] - $toward * 0.8}] 12.36 $edge
 }
 
 # exits in the column gaps: PLATE down from row 2's strip, TOP up from

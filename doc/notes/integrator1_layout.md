@@ -100,13 +100,19 @@ The MIMs are 6.1 um apart in x, which leaves 1.38 um between bottom plates
 for two metal-4 lines. Rows whose top plates face each other are 1.2 um
 apart, rows whose strips face each other 0.4 um. Cs1 and Ci1 share their
 centroid at x 10.0, y 96.04. Ci1's top plates (SUM) rise through a via each to
-a metal-5 ladder of two bars over the outer columns and two across rows 2
-and 5, so that no metal-4 SUM wire crosses the column gaps. Ci1's bottom
-plates (PLATE) are joined on metal 3, merged across the strip gaps and
-bridged elsewhere. Cs1's top plates (TOP) are joined by a metal-4 staple
-and its bottom plates (BOT) by a metal-3 bridge beside it, so that the two
-add no overlap to Cs1. PLATE leaves down the left column gap on metal 4, TOP
-up the same gap and BOT up the right gap to row B and the multiplexer. The
+a metal-5 ladder, so that no metal-4 SUM wire crosses the column gaps. The
+ladder has a bar over the left column from row A to row B, a bar over the
+right column from row 2 to row 4 and a bar across each of rows 2 and 5.
+Ci1's bottom plates (PLATE) are joined on metal 3, merged across the strip
+gaps and bridged elsewhere. The bridges across the column gaps of rows 2
+and 5 lie at the strip end of the units, clear of the cross bars, and row 5
+has no left bridge, since the TOP exit runs up that gap. Cs1's top plates
+(TOP) are joined by a metal-4 staple and its bottom plates (BOT) by a
+metal-3 bridge beside it, so that the two add no overlap to Cs1. Each Cs1
+unit carries a metal-5 matching strap on TOP, 4.72 um wide, from its top
+plate over its own strip, so that Cs1 sees the same routing per unit as
+Ci1 (section 8.3). PLATE leaves down the left column gap on metal 4, TOP up
+the same gap and BOT up the right gap to row B and the multiplexer. The
 dummies have both plates on VSS and reach the VSS margin line from their
 right-hand strips. No foreign metal 3 comes within 1.34 um of a MIM.
 
@@ -136,7 +142,8 @@ than the schematic's.
 
 The least stable loop is OTA1 in reset at ff (1.98 V, 85 C). The table below
 gives the margin that loop gains when every capacitor on one node is deleted
-from the extracted netlist. The runs used a configuration equal to
+from the extracted netlist of the drawing before the matching strap
+(section 8.3). The runs used a configuration equal to
 signoff/integrator1.toml whose cell names the edited netlist with
 `extracted`, and `signoff sim ... stability --corner ff`. The unedited
 netlist reads 61.79 deg.
@@ -167,9 +174,9 @@ listed below.
 | D1 to TAIL    | 1.3         | 0.24                           |
 
 D1 to INN is mostly the pair's own drain stripes beside their INN gates and
-the D1 track beside the INN gate bar. SUM to PLATE is the fringe of each top
-plate over its own larger bottom plate, about 2.4 fF a unit, which both
-capacitors see alike. OUT's coupling to CZ is in parallel with CC and raises
+the D1 track beside the INN gate bar. Of SUM to PLATE, about 2.2 fF a unit
+is the fringe of each top plate over its own larger bottom plate, which
+both capacitors see alike, and the rest is the SUM ladder (section 8.3). OUT's coupling to CZ is in parallel with CC and raises
 the margin, so the CZ riser runs beside the OUT riser.
 
 ## 6. Ports
@@ -191,15 +198,16 @@ OTA, so that the channel joins them with a short strap.
 
 ## 7. Results
 
-The checks below were run on this drawing with `make lvs-views layout
-extracted` followed by `signoff run signoff/integrator1.toml`, which ended
-SIGNOFF PASS.
+The checks below were run on this drawing, with its matching strap, with
+`make layout extracted` followed by `signoff run signoff/integrator1.toml`,
+which ended SIGNOFF PASS. The OTA rows come from the cell as drawn before
+the strap, which left the `ota` cell unchanged.
 
 | Check                                                  | Result                                          |
 |--------------------------------------------------------|-------------------------------------------------|
 | DRC, kit KLayout deck and Magic's full rules           | 0 errors                                        |
 | LVS against build/lvs/integrator1.spice                | match                                           |
-| Extracted netlist                                      | 118 MOSFETs, 19 MIMs, 2 resistors, 442 wiring capacitors, 713.0 fF |
+| Extracted netlist                                      | 118 MOSFETs, 19 MIMs, 2 resistors, 443 wiring capacitors, 713.6 fF |
 | Planted fault ci1_staple_missing (one Ci1 via to the SUM ladder left out) | LVS fails, as it must           |
 | Mirrored abutment, kit KLayout deck                    | 0 errors                                        |
 | OTA cell alone, DRC and LVS against its schematic      | 0 errors, match                                 |
@@ -220,14 +228,14 @@ extracted`. With no wiring at all (`--schematic`) the cell's bench reads
 
 | Bench                    | Corner        | Hold  | Transfer | Reset |
 |--------------------------|---------------|-------|----------|-------|
-| integrator1 stability    | tt            | 84.87 | 90.63    | 69.18 |
-|                          | ss            | 89.09 | 92.25    | 83.08 |
-|                          | ff            | 77.40 | 83.40    | 61.79 |
-|                          | ff at 1.60 V  | 76.36 | 81.99    | 62.08 |
-| channel stability, OTA1  | tt            | 85.48 | 90.86    | 69.18 |
-|                          | ss            | 89.40 | 92.37    | 82.88 |
-|                          | ff            | 78.11 | 83.73    | 61.85 |
-|                          | ff at 1.60 V  | 76.99 | 82.28    | 62.15 |
+| integrator1 stability    | tt            | 84.87 | 90.65    | 69.20 |
+|                          | ss            | 89.08 | 92.28    | 83.08 |
+|                          | ff            | 77.40 | 83.43    | 61.80 |
+|                          | ff at 1.60 V  | 76.37 | 82.01    | 62.09 |
+| channel stability, OTA1  | tt            | 83.76 | 90.39    | 69.04 |
+|                          | ss            | 88.42 | 91.93    | 82.66 |
+|                          | ff            | 76.37 | 83.27    | 61.71 |
+|                          | ff at 1.60 V  | 75.45 | 81.86    | 62.01 |
 
 The OTA cell alone, extracted and placed in the integrator1 stability bench
 around the schematic of the rest of the integrator, reads 64.01 deg in reset
@@ -244,10 +252,10 @@ drawing's figures come from its second pass.
 | TAIL  | 19.4        | 17.4               | IB 5.8, VDD 4.1, OUT 2.9, VCMI 1.9, INN 1.8 |
 | X     | 11.3        | 9.4                | VSS 3.4, VCMI 2.2, TAIL 1.3, VDD 1.3, D1 0.9 |
 | D1    | 8.6         | 8.1                | INN 2.7, VSS 1.6, VDD 1.4, TAIL 1.3, X 0.9 |
-| SUM   | 53.1        | 41.7               | PLATE 25.8, VSS 12.0, TOP 4.5, OUT 2.8, VCMO 2.1 |
+| SUM   | 52.3        | 41.7               | PLATE 24.9, VSS 11.2, TOP 5.7, OUT 2.8, VCMO 2.1 |
 | INN   | 13.7        | 13.6               | VCMI 3.6, D1 2.7, VDD 2.7, TAIL 1.8, VSS 1.3 |
-| TOP   | 19.9        | 17.3               | BOT 4.7, SUM 4.5, VCMI 3.1, VSS 2.4, TSEL 1.4 |
-| PLATE | 59.7        | 49.0               | SUM 25.8, VSS 11.9, VCMO 4.7, BOT 3.5, OUT 3.3 |
+| TOP   | 22.6        | 17.3               | BOT 5.8, SUM 5.7, VCMI 3.1, VSS 2.6, TSEL 1.4 |
+| PLATE | 58.9        | 49.0               | SUM 24.9, VSS 11.8, VCMO 4.7, BOT 3.4, OUT 3.3 |
 | CZ    | 16.8        |                    | OUT 13.0, VSS 1.4, VDD 1.2                |
 
 The coupling of these nodes to the control tracks and jumpers is listed
@@ -256,9 +264,9 @@ any control net.
 
 | Node  | Control coupling (fF)                                   |
 |-------|---------------------------------------------------------|
-| PLATE | TSEL 1.9, RSTB 1.9, PH2D 1.1, RST 1.0, PH2 0.6          |
-| TOP   | TSEL 1.5, PH2 0.4, PH1 0.3                              |
-| OUT   | RSTB 0.9, RST 0.5, TSEL 0.4                             |
+| PLATE | TSEL 1.9, RSTB 1.9, PH2D 1.1, RST 0.9, PH2 0.6          |
+| TOP   | TSEL 1.4, PH2 0.4, PH1 0.3                              |
+| OUT   | RSTB 0.8, RST 0.5, TSEL 0.4                             |
 | BOT   | TSEL 0.6, PH1D 0.6                                      |
 | SUM   | PH2 0.5, RST 0.4                                        |
 
@@ -318,3 +326,86 @@ The failures below were met while the cell was redrawn at the column pitch.
 | Metal-4 spacing at BOT's via into the multiplexer (m4.2) | the VREFH drop stood 0.285 um from the via pad                  | drop moved to x 13.45                                      |
 | Channel margins did not change after the redraw  | the channel simulates build/extracted/integrator1_merged.spice, which `make layout` does not renew | `make extracted` after `make layout`  |
 | Channel stability at ss gave no value, the comparator off its decision in the operating point | with the first drawing's merged netlist the operating point left the comparator latch in its other state | none needed with this drawing, whose ss run holds the decision, but the bench's operating point stays a hazard |
+
+### 8.3 Loop coefficient c above its row
+
+With both integrators extracted, the coefficients bench read c = 2.552 at
+tt, 2.541 at ss and 2.562 at ff, against the 2.45 to 2.55 of the project row
+loop_c and about 2.50 with integrator1 as a schematic. The failure, its
+cause and its fix are listed below.
+
+| Failure                                          | Cause                                                                  | Fix                                                        |
+|--------------------------------------------------|------------------------------------------------------------------------|------------------------------------------------------------|
+| c 2.552 at tt and 2.562 at ff, a1 1.4 % below the schematic's | the routing added 2.9 fF a unit to Ci1 and 2.3 fF a unit to Cs1 | SUM ladder trimmed, metal-5 matching strap on TOP over each Cs1 unit |
+
+In the charge transfer Ci1 is the capacitance from SUM and INN to PLATE and
+OUT, together with TOP to PLATE and OUT, because TOP joins SUM in ph2. Cs1
+is the capacitance from TOP to BOT. With 40 fF units the ratio of these
+sums read 1.46 % below 1/5 in the extraction that had c at 2.552, and the
+bench read a1 1.41 % below the schematic's at tt. The parts of the excess
+are listed below. They come from copies of layout/integrator1.tcl, each
+with one change, extracted outside the repository with the commands of
+signoff's extraction and not simulated.
+
+| Part                                                     | Net pair    | Capacitance (fF)   |
+|----------------------------------------------------------|-------------|--------------------|
+| One MIM unit alone, top plate fringe                     | top, bottom | 2.00               |
+| Ci1 in the array, plates not joined                      | SUM, PLATE  | 21.7 (2.17 a unit) |
+| SUM ladder, the two bars over the outer columns          | SUM, PLATE  | 2.8                |
+| of which the four crossings of the strip gaps            | SUM, PLATE  | 2.3                |
+| SUM ladder, the cross bars over the row 2 and 5 bridges  | SUM, PLATE  | 0.6                |
+| S9, A to B inside the tgate cell                         | SUM, OUT    | 2.6                |
+| TOP exit and staple                                      | TOP, PLATE  | 0.7                |
+| OTA input                                                | INN, OUT    | 0.4                |
+| Cs1 staple and bridge beyond the fringe of two units     | TOP, BOT    | 0.7                |
+
+Even with no ladder at all the ratio would read 0.5 % low, because S9's
+coupling and TOP to PLATE have no counterpart on Cs1. The ladder was
+trimmed where that cost nothing else. The right bar stops at row 4, since
+row 5 is joined by its cross bar (0.57 fF less), the row 2 and 5 bridges
+moved to the strip end of the units, away from the cross bars (0.38 fF
+less), and row 5 lost its left bridge, which lay under the TOP exit
+(0.09 fF less on TOP to PLATE). The rest is matched by a metal-5 strap on
+TOP over each Cs1 unit and its own strip, the same kind of metal-5 crossing
+that the ladder makes over Ci1's strips. The strap's width sets its share,
+as listed below for the trimmed ladder (extraction only). The 1.6 to 3.2 um
+straps were tried with row 5's left bridge still in place, which moves the
+ratio by 0.03 %.
+
+| Strap width (um) | TOP to BOT (fF) | Ratio against 1/5 |
+|------------------|-----------------|-------------------|
+| none             | 4.68            | -1.20 %           |
+| 1.6              | 5.26            | -0.60 %           |
+| 2.4              | 5.39            | -0.46 %           |
+| 3.2              | 5.51            | -0.33 %           |
+| 4.72             | 5.77            | -0.05 %           |
+
+The strap is drawn 4.72 um wide, the width of a unit's bottom plate. Each
+attempt that went through `make layout extracted` and the benches is
+listed below. The coefficients come from `signoff sim signoff/channel.toml
+coefficients --corner tt`, and the margin is OTA1's reset loop from
+`signoff sim signoff/channel.toml stability --corner ff`. The row before
+the change holds the figures of the drawing at the 20 um pitch, whose
+channel margin of 61.7 deg was taken from the earlier run and not repeated.
+
+| Attempt                     | SUM-PLATE (fF) | SUM-OUT (fF) | TOP-BOT (fF) | a1      | a1_dac  | a2      | c, tt | Reset margin, ff (deg) |
+|-----------------------------|----------------|--------------|--------------|---------|---------|---------|-------|------------------------|
+| before the change           | 25.8           | 2.8          | 4.7          | 0.19668 | 0.19680 | 0.49708 | 2.552 | 61.7                   |
+| 1, trimmed ladder and strap | 24.9           | 2.8          | 5.8          | 0.19949 | 0.19962 | 0.49707 | 2.516 | 61.71                  |
+
+The coefficients of attempt 1 at every corner are listed below, with the
+schematic's a1 from the same bench run with `--schematic`, which also puts
+integrator2 on its schematic.
+
+| Corner | a1      | a1, schematic | a1_dac  | a1_mismatch_pct | a2      | k2      | c     | c before |
+|--------|---------|---------------|---------|-----------------|---------|---------|-------|----------|
+| tt     | 0.19949 | 0.19949       | 0.19962 | -0.064          | 0.49707 | 0.12483 | 2.516 | 2.552    |
+| ss     | 0.19973 | 0.19964       | 0.19987 | -0.073          | 0.49700 | 0.12460 | 2.509 | 2.541    |
+| ff     | 0.19961 | 0.19968       | 0.19944 | +0.085          | 0.49722 | 0.12495 | 2.520 | 2.562    |
+
+a1 now lies within 0.05 % of the schematic's at every corner. The rest of
+c's distance from 5/2 is a2, which reads 0.3 % below integrator2's
+schematic in these runs. The strap adds 2.7 fF to TOP, of which 1.2 fF is
+to SUM, and the cell's own reset margin at ff reads 61.80 deg against 61.79
+before. The crossings of the Crossings design note (ff_rc_high and the
+others) and the model command were not run again on this drawing.
