@@ -353,8 +353,24 @@ The redrawn integrator1 reads a1 0.7 to 0.9 % lower than the one before it
 c reads 2.548 at ff against the 2.55 of loop_c. Its extraction holds
 4.68 fF from the Cs1 bottom plate to its top plate beside Cs1 (5.04 fF
 before) and 25.8 fF from the summing node to the far plate of Ci1 beside
-Ci1 (24.4 fF before). The pending row crossing_loop_c_ff_rc_high no longer
-fails.
+Ci1 (24.4 fF before). With integrator2 extracted too, c read 2.552 and
+2.562 at tt and ff, outside loop_c. The excess was routing on Ci1's side,
+and integrator1 now carries a metal-5 strap on Cs1 that matches it
+(integrator1 layout note, section 8.3). Both integrators extracted, c then
+reads as listed below (`signoff sim signoff/channel.toml coefficients` at
+the corners, and the same bench through a copy of benches/crossings.toml
+with both drawn cells listed at the crossings, one run each). The pending
+row crossing_loop_c_ff_rc_high is closed.
+
+| Corner     | a1     | a1_dac | a1_mismatch_pct | a2     | c     |
+|------------|--------|--------|-----------------|--------|-------|
+| tt         | 0.1995 | 0.1996 | -0.06           | 0.4971 | 2.516 |
+| ss         | 0.1997 | 0.1999 | -0.07           | 0.4970 | 2.509 |
+| ff         | 0.1996 | 0.1994 | +0.08           | 0.4972 | 2.520 |
+| ss_1v98    | 0.1996 | 0.1995 | +0.04           | 0.4976 | 2.512 |
+| ff_1v60    | 0.1995 | 0.1997 | -0.13           | 0.4971 | 2.517 |
+| ss_rc_low  | 0.1995 | 0.1997 | -0.12           | 0.4987 | 2.513 |
+| ff_rc_high | 0.1998 | 0.1996 | +0.10           | 0.4954 | 2.514 |
 
 ## 4. Agreement with earlier figures
 
