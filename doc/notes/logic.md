@@ -162,6 +162,10 @@ The weights and every known answer are unchanged. The slack of d rose to
 +12.409 ns at ss_100C_1v60 and +11.969 ns at ss_n40C_1v60, and the worst
 slack of the whole netlist is +0.272, +0.166 and +0.184 ns at the slow, cold
 slow and fast corners (`tclsh flow/flow.tcl` on the changed tree, one run).
+The second adder costs power: one row at typical and 10 MHz reads 52.82 uW
+synthesised (48.65 uW before) and 61.45 uW on the routed netlist (56.72 uW
+before), from `make logic-power` and `make flow logic-power-routed`, one run
+each.
 
 ## 3. Place and route
 
