@@ -199,21 +199,25 @@ The port budgets are listed below.
 
 ### 3.2 Figures
 
-The script prints three figures for the channel sign-off. The figure
+The script prints six figures for the channel sign-off. The figure
 violations is the number of markers in the detailed router's last DRC
 report plus the nets that check_antennas finds in 6_final.odb. Each slack is
 the worse of the setup and hold slack (recovery and removal included), timed
 with the corner's Liberty file alone in OpenSTA on 6_final.v and 6_final.spef
-with the SDC and propagated clocks. The SPEF is the flow's one extraction with nominal rules,
-used at both corners. The timing reports are timing_slow.log and
+with the SDC and propagated clocks, at the slow (ss_100C_1v60), cold slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) corners. The slack of d is the worst
+setup slack of a path from the d port, printed for both slow corners. The
+SPEF is the flow's one extraction with nominal rules, used at every corner.
+The timing reports are timing_slow.log, timing_slow_cold.log and
 timing_fast.log in the run folder.
 
 The results of the configuration in flow/ are listed below (`make flow`,
-2026-12-22, the run that the power of section 2.6.1 was read from).
+2026-12-22, the run that the power of section 2.10 was read from).
 
-| Figure                              | Value                              |
-|-------------------------------------|------------------------------------|
-| violations                          | 0                                  |
-| slack_slow_ns (ss_100C_1v60)        | 0.364, hold (setup 1.112)          |
-| slack_fast_ns (ff_n40C_1v95)        | 0.193, hold (setup 10.831)         |
-| Run time, one core                  | 2 min 53 s wall, 174 s CPU         |
+| Figure                                   | Value                      |
+|------------------------------------------|----------------------------|
+| violations                               | 0                          |
+| slack_slow_ns (ss_100C_1v60)             | 0.272, hold (setup 9.671)  |
+| slack_slow_cold_ns (ss_n40C_1v60)        | 0.166, hold (setup 8.019)  |
+| slack_fast_ns (ff_n40C_1v95)             | 0.184, hold (setup 13.595) |
+| d_slack_slow_ns, d_slack_slow_cold_ns    | 12.409, 11.969             |
