@@ -14,8 +14,9 @@ tester-driven bus (TEST) and shifts out the raw comparator stream (BITS).
 
 The channel contains the blocks below. Leaf cells are xschem schematics, the
 integrators and the channel are SPICE above them, and the logic is
-SystemVerilog. integrator1 is drawn by a Magic Tcl script, and the decks
-that hold it simulate its extracted netlist.
+SystemVerilog. Both integrators are drawn by Magic Tcl scripts at the
+column pitch of 20.0 um, and every deck and command that holds one
+simulates its extracted netlist.
 
 ```
  COL  --+                      VREFH VREFL             VCMO
@@ -106,12 +107,14 @@ On a fresh machine of this project's kind, from the repository root:
 |----------------|--------------------------------------------------------------------|
 | `make convert` | Builds everything and converts the four rows at the typical corner |
 | `make test`    | Runs the unit tests of the measurement scripts and the logic tests |
-| `make layout`  | Draws integrator1 into build/layout (part of `make all`)           |
+| `make layout`  | Draws both integrators into build/layout (part of `make all`)     |
+| `make extracted` | Extracts both integrators and merges their parallel fingers, for the channel runs (part of `make all`) |
 | `make model`   | Runs the model command at the slow corner: block benches, one transistor row, agreement and INL |
 | `make flow`    | Takes the logic through the stock OpenROAD flow into build/flow    |
 | `make logic-power-routed` | Logic power of one row on the routed netlist, after `make flow` |
 | `make crossings` | Runs the block benches at the crossings of the ranges (outside CI) |
-| `make layout-png` | Redraws doc/integrator1_layout.png from the built layout        |
+| `make layout-png` | Redraws doc/integrator1_layout.png and doc/integrator2_layout.png from the built layouts |
+| `make ci-budget` | Prints the core-seconds of every run of the last whole sign-off in build/signoff |
 | `make plots`   | Redraws the datasheet plots from build/signoff/channel, after a whole `signoff run signoff/channel.toml` |
 
 `make convert` prints the A3 value, the measured input levels of every row,
@@ -153,7 +156,7 @@ circuit (the schematic ran in 9 to 9.5 minutes).
 |------------|--------------------------------------------------------|
 | xschem/    | leaf cells: bias, ota, tgate, input_mux, comparator, clockgen |
 | spice/     | integrator1, integrator2 and channel                   |
-| layout/    | Magic Tcl script of integrator1 and its PNG generator   |
+| layout/    | Magic Tcl scripts of the OTA, switch cells and both integrators, the finger merge and the PNG generator |
 | rtl/       | column_ctrl, decimator and the top column_logic        |
 | model/     | real-number model of the channel and its row testbench |
 | flow/      | OpenROAD flow configuration, constraints and script    |
