@@ -5,10 +5,10 @@
 #
 # Usage: tclsh doc/ci_budget.tcl build/signoff/channel [build/signoff/...]
 #
-# Every simulation that signoff starts has its own folder, which holds the
-# command line (run.log.cmd, written at the start) and the log (run.log,
-# written to the end). Each run uses one thread, so its wall time is its
-# core-seconds. The post script of a run, where there is one, is counted
+# Every deck or command that signoff starts has its own folder, which holds
+# the command line (run.log.cmd or command.log.cmd, written at the start)
+# and the log (run.log or command.log, written to the end). Each run uses
+# one thread, so its wall time is its core-seconds. The post script of a run, where there is one, is counted
 # until post.log was last written. Runs are grouped by the folder under the
 # configuration's spec/ or faults/ folder, and printed as a Markdown table
 # against the 14,400 core-seconds of 8 cores for 30 minutes.
@@ -31,13 +31,19 @@ proc budget::runs {root} {
         foreach child [lsort [glob -nocomplain -types d -directory $folder *]] {
             lappend pending $child
         }
-        set command [file join $folder run.log.cmd]
-        if {![file exists $command]} {
+        set kind ""
+        foreach name {run command} {
+            if {[file exists [file join $folder $name.log.cmd]]} {
+                set kind $name
+            }
+        }
+        if {$kind eq ""} {
             continue
         }
-        set log [file join $folder run.log]
+        set command [file join $folder $kind.log.cmd]
+        set log [file join $folder $kind.log]
         if {![file exists $log]} {
-            error "run $folder has no run.log"
+            error "run $folder has no $kind.log"
         }
         set end [file mtime $log]
         set post [file join $folder post.log]

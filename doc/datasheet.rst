@@ -176,12 +176,12 @@ edge, and the decimator takes d on the falling edge.
 -----------------------------
 
 The figures below come from `.ci/run` in a fresh clone on 2026-12-22 at
-commit f0d5d82 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
+commit 1e07b2c (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
 ss (1.60 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
 Minimum and maximum are taken over the corners or the mismatch samples that
 the condition names, and typical is tt. The source says what was simulated:
-"extracted" is integrator1 from its layout with the other cells as
-schematics with estimated wire loads, "schematic" has every cell as a
+"extracted" is both integrators from their layouts with the other cells
+as schematics with estimated wire loads, "schematic" has every cell as a
 schematic, "model" is the real-number model with parameters from the block
 benches at that corner, and "routed" is the logic after the OpenROAD flow.
 The conversion rows are measured with the logic running in Icarus beside
@@ -221,58 +221,58 @@ the transistors.
      - design
    * - Conversion error
      - 0, 0.35, 0.65 V and a TBUS row
-     - 0.56
-     - 0.74
-     - 0.81
+     - 0.60
+     - 0.75
+     - 0.78
      - % FS
      - extracted
    * - Conversion error, 1.60 V
      - ff, 85 C
      -
-     - 0.75
+     - 0.86
      -
      - % FS
      - extracted
    * - Conversion error, 20 MHz
      - tt, ss, ff
-     - 0.69
-     - 0.95
-     - 1.09
+     - 0.73
+     - 0.99
+     - 1.02
      - % FS
      - extracted
    * - Zero reading
      - reset equal to signal
      - 0
-     - 0.31
-     - 0.31
+     - 0
+     - 0
      - LSB
      - extracted
    * - Zero reading, mismatch
      - ss, 10 samples
      - 0
      -
-     - 0.19
+     - 0.22
      - LSB
      - extracted
    * - Model agreement, code 512
      - 0.375 V row
-     - 0
-     - 0
-     - 1.45
+     - 0.36
+     - 1.59
+     - 1.59
      - LSB
      - model, extracted
    * - INL
      - ss parameters, 512 inputs
      -
-     - 0.44
+     - 0.48
      -
      - LSB
      - model
    * - Loop coefficient c
      - integrator steps
-     - 2.515
-     - 2.522
-     - 2.527
+     - 2.509
+     - 2.516
+     - 2.520
      -
      - extracted
    * - OTA DC gain, 0.40 to 1.30 V
@@ -291,9 +291,9 @@ the transistors.
      - schematic
    * - Phase margin, least of 6 loops
      -
-     - 61.2
-     - 68.5
-     - 81.7
+     - 61.7
+     - 69.0
+     - 82.7
      - deg
      - extracted
    * - Comparator decision, 1 mV
@@ -306,54 +306,68 @@ the transistors.
    * - Input-referred noise
      - ss, 85 C, estimate
      -
-     - 202.5
+     - 208.6
      -
      - uV rms
      - schematic
    * - Column power
      - tt, synthesised logic
      -
-     - 192.0
+     - 205.6
      -
      - uW
      - extracted
    * - Logic power
      - tt, 10 MHz, one row
      -
-     - 56.72
+     - 61.45
      -
      - uW
      - routed
    * - Logic slack, 5 % derate
-     - 20 MHz, slow and fast
-     - 0.193
+     - 20 MHz, slow, cold slow and fast
+     - 0.166
      -
-     - 0.364
+     - 0.272
      - ns
      - routed
+   * - CLK to PH1
+     - ss
+     -
+     - 5.88
+     -
+     - ns
+     - schematic
+   * - FORCE after PH1 falls
+     - ss, ff
+     - 0.302
+     -
+     - 0.743
+     - ns
+     - extracted
    * - Held levels of v1, v2
      - tt, ss, ff
-     - 0.570
+     - 0.593
      -
-     - 1.154
+     - 1.157
      - V
      - extracted
 
-The noise figure is an estimate from .noise at the transfer states and kT/C
-of every sampling capacitor, because ngspice has no periodic noise analysis.
-The column power counts the analog at 143.3 uW and the logic at 48.65 uW
-from its synthesised netlist. With the routed logic the column draws
-200.0 uW. The logic power of the routed netlist comes from one run of
-`tclsh flow/flow.tcl` and `tclsh benches/logic_power_routed.tcl` (the
-commands of `make flow logic-power-routed`) on the tree committed as
-a5c7a67, whose flow and RTL files are unchanged since, not from the CI run.
+The noise figure is an estimate from .noise at the transfer states of the
+extracted integrators, kT/C of every sampling capacitor and the kT/C that
+each reset leaves on Ci1 and Ci2, because ngspice has no periodic noise
+analysis. The column power counts the analog at 152.77 uW and the logic at
+52.82 uW from its synthesised netlist. With the routed logic the column
+draws 214.2 uW. The logic power of the routed netlist comes from one run of
+`make flow logic-power-routed` on the tree of this change (logic note,
+section 2.10), not from the CI run.
 
 5. Linearity and the model
 --------------------------
 
 The model converts 512 DC inputs from 0 to 0.70 V below a 1.10 V reset
 level with the parameters of the slow corner. Its transfer and its distance
-from the best-fit line are plotted below (inl_lsb 0.444 LSB, gain -0.40 %
+from the best-fit line are plotted below (inl_lsb 0.477 LSB, gain -0.46 %
 against a perfect converter). The ideal loop gives 0.651 LSB over the same
 inputs. The INL is set by the loop's own quantisation pattern, which the
 leak and offsets of the blocks shift rather than enlarge.
@@ -373,17 +387,17 @@ block benches, are listed below with the row at code 512.
      - ss
      - ff
    * - a1 (input), a1 (DAC)
-     - 0.1983, 0.1987
-     - 0.1989, 0.1989
-     - 0.1982, 0.1981
+     - 0.1995, 0.1996
+     - 0.1997, 0.1999
+     - 0.1996, 0.1994
    * - a2, Cd2 / Ci2
-     - 0.4978, 0.1247
-     - 0.4981, 0.1246
-     - 0.4984, 0.1247
+     - 0.4971, 0.1248
+     - 0.4970, 0.1246
+     - 0.4972, 0.1249
    * - Offset step e1, e2 (mV)
-     - -3.09, -3.03
-     - -1.07, -0.17
-     - -3.60, -4.86
+     - -1.88, -6.44
+     - -1.41, -4.20
+     - -2.54, -9.54
    * - OTA gain over 0.50 to 1.20 V (dB)
      - 67.27
      - 66.94
@@ -397,26 +411,26 @@ block benches, are listed below with the row at code 512.
      - -0.001
      - 0.005
    * - Code at 0.375 V, transistors
-     - 508.469
-     - 509.750
-     - 508.484
+     - 507.875
+     - 509.875
+     - 508.578
    * - Code at 0.375 V, model
-     - 508.469
-     - 510.000
-     - 509.938
+     - 509.469
+     - 509.516
+     - 510.109
 
 The open-loop response of OTA1 in its reset configuration, its least stable
-loop, is shown below at the three corners with integrator1 extracted. It
-crosses 0 dB at 36 to 37 MHz with 61.2 (ff), 68.5 (tt) and 81.7 (ss) degrees
-of margin.
+loop, is shown below at the three corners with both integrators extracted.
+It crosses 0 dB at 36.6 to 37.8 MHz with 61.7 (ff), 69.0 (tt) and 82.7 (ss)
+degrees of margin.
 
 .. image:: ota1_reset_loop.png
    :alt: Loop gain and phase of OTA1 in reset
 
 Digital CDS removes the offsets of both integrators and the comparator. The
 plot below shows, for each of ten mismatch samples at ss, the reset
-conversion alone against the ideal linear relation (+2.1 to -27.1 LSB) and
-the code of a row whose reset and signal levels are equal (0 to 0.19 LSB).
+conversion alone against the ideal linear relation (-10.3 to -34.0 LSB) and
+the code of a row whose reset and signal levels are equal (0 to 0.22 LSB).
 
 .. image:: zero_mismatch_ss.png
    :alt: Zero reading over mismatch samples
@@ -440,12 +454,42 @@ START only.
 7. Layout
 ---------
 
-integrator1 is drawn by one Magic Tcl script from the kit's device
-generators. It measures 110.2 um by 47.4 um (5218 um2). The capacitor array
-holds the two Cs1 units in its centre, the ten Ci1 units around them and 18
-dummies on the edge, and the OTA input pair is interleaved with dummies.
-DRC (KLayout and Magic) is clean, LVS matches, and every deck that holds
-integrator1 simulates its extracted netlist (capacitance only).
+Both integrators are drawn at the column pitch of 20.0 um, each by one
+Magic Tcl script from the kit's device generators, and place the same OTA
+cell (20.0 um by 60.0 um) at their bottom. integrator1 is 146.3 um tall with
+the input multiplexer as its top row, and integrator2 149.4 um, against
+budgets of 175 and 180 um. Their dimensions and matching are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cell
+     - Size
+     - Arrays and matching
+   * - integrator1
+     - 20.0 x 146.3 um
+     - 3 by 6 units of 40 fF: Cs1 in the centre column, Ci1 around it,
+       dummy rows above and below; a metal-5 strap on Cs1 matches the
+       routing of Ci1's summing node
+   * - integrator2
+     - 20.0 x 149.4 um
+     - 3 by 7 units of 25 fF: Cs2 and Cd2 in the centre column, Ci2 in the
+       outer columns, common centroid with dummy rows above and below
+   * - OTA
+     - 20.0 x 60.0 um
+     - PMOS mirror in nine rows on shared diffusion, input pair in two
+       interdigitated rows with end dummies, NMOS mirror between dummies
+
+The control lines (PH1, PH1D, PH2, PH2D, TSEL on the left, D, DB, RST, RSTB
+on the right) run down both cells on metal 2 at the same x, so stacked
+blocks join by abutment. The references and supplies cross the full width.
+DRC (KLayout and Magic) is clean, LVS matches, and both cells are DRC clean
+with mirrored copies abutted at either side. Every deck that holds an
+integrator simulates its extracted netlist (capacitance only).
 
 .. image:: integrator1_layout.png
    :alt: integrator1 layout
+
+.. image:: integrator2_layout.png
+   :alt: integrator2 layout

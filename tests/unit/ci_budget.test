@@ -9,13 +9,13 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root doc ci_budget.tcl]
 
 # A run folder whose command starts at 1000 s and whose logs end later
-proc make_run {folder run_end {post_end ""}} {
+proc make_run {folder run_end {post_end ""} {kind run}} {
     file mkdir $folder
-    foreach name {run.log.cmd run.log} {
+    foreach name [list $kind.log.cmd $kind.log] {
         close [open [file join $folder $name] w]
     }
-    file mtime [file join $folder run.log.cmd] 1000
-    file mtime [file join $folder run.log] [expr {1000 + $run_end}]
+    file mtime [file join $folder $kind.log.cmd] 1000
+    file mtime [file join $folder $kind.log] [expr {1000 + $run_end}]
     if {$post_end ne ""} {
         close [open [file join $folder post.log] w]
         file mtime [file join $folder post.log] [expr {1000 + $post_end}]
@@ -28,18 +28,19 @@ make_run [file join $config spec channel tt] 800 805
 make_run [file join $config spec channel ss] 700
 make_run [file join $config spec ota_gain ss_3] 20
 make_run [file join $config faults cd2_half_unit spec model ss] 250
+make_run [file join $config spec flow tt] 180 "" command
 file mkdir [file join $config netlists]
 
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
-test grouped {runs add up by bench, the post script included} -body {
+test grouped {deck and command runs add up by bench, post scripts included} -body {
     lsort [budget::runs $config]
-} -result {{{channel faults cd2_half_unit} 250} {{channel spec channel} 700} {{channel spec channel} 805} {{channel spec ota_gain} 20}}
+} -result {{{channel faults cd2_half_unit} 250} {{channel spec channel} 700} {{channel spec channel} 805} {{channel spec flow} 180} {{channel spec ota_gain} 20}}
 
 test table-total {the table sums every run against 14,400} -body {
     lindex [split [budget::table [list $config]] \n] end
-} -result {| all runs above | | 1775 of 14400 |}
+} -result {| all runs above | | 1955 of 14400 |}
 
 test table-row {a bench row counts its runs} -body {
     lindex [split [budget::table [list $config]] \n] 3

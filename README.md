@@ -31,73 +31,85 @@ simulates its extracted netlist.
 
 ## 2. Results
 
-The figures below come from `.ci/run` in a fresh clone at commit f0d5d82
-(`signoff run signoff/channel.toml` and `signoff/integrator1.toml`,
-2026-12-22), which ended SIGNOFF PASS on both. The run before it, at
-a5c7a67, gave the same values.csv and failed only on the planted logic
-fault, which the logic bench then read as a crash (logic note, section 2.9).
-integrator1 is simulated from its extracted layout (capacitance only) in
-every deck and command that holds it, the noise command excepted. The other
-cells are schematics, netlisted from xschem with junction areas and
+The figures below come from `.ci/run` in a fresh clone with an empty HOME
+at commit 1e07b2c (`signoff run signoff/channel.toml`,
+`signoff/integrator1.toml` and `signoff/integrator2.toml`, 2026-12-22),
+which ended SIGNOFF PASS on all three. Both integrators are simulated from
+their extracted layouts (capacitance only, parallel fingers merged) in every
+deck and command that holds them, the noise command included. The other
+cells (bias, clock generator, comparator, transmission gates, input
+multiplexer) are schematics, netlisted from xschem with junction areas and
 estimated wire loads, which is why signoff labels the rows "on the
-schematic". Corners are tt (1.80 V, 27 C), ss (1.60 V, -20 C, resistors and
+schematic". The wires between the blocks (phases, v1, v2, d, the bias
+lines) are still estimates in spice/channel.spice until the column is
+assembled. Corners are tt (1.80 V, 27 C), ss (1.60 V, -20 C, resistors and
 capacitors high) and ff (1.98 V, 85 C, low). The datasheet
-(doc/datasheet.rst) gives the same figures with minimum, typical and maximum
-over the corners, and the plots.
+(doc/datasheet.rst) gives the same figures with minimum, typical and
+maximum over the corners, and the plots.
 
 | Row                        | Limit           | Result                                | Where                  | Status      |
 |----------------------------|-----------------|---------------------------------------|------------------------|-------------|
-| Conversion error, tt alone | <= 1.5 % FS     | 0.74 % FS                             | tt                     | met         |
-| Conversion error           | <= 1.5 % FS     | 0.74 / 0.56 / 0.81 % FS               | tt / ss / ff           | met         |
-| Zero input                 | <= 2 LSB        | 0.31 / 0 / 0 LSB                      | tt / ss / ff           | met         |
+| Conversion error, tt alone | <= 1.5 % FS     | 0.75 % FS                             | tt                     | met         |
+| Conversion error           | <= 1.5 % FS     | 0.75 / 0.60 / 0.78 % FS               | tt / ss / ff           | met         |
+| Zero input                 | <= 2 LSB        | 0 / 0 / 0 LSB                         | tt / ss / ff           | met         |
 | OTA gain over 0.9 V swing  | >= 60 dB        | 64.07 dB worst of 30 samples          | ss                     | met         |
 | Comparator decision, 1 mV  | <= 20 ns        | 1.67 ns worst of 30 samples           | ss                     | met         |
-| Phase margin, 6 loops      | >= 55 deg       | 68.5 / 81.7 / 61.2 deg                | tt / ss / ff           | met         |
-| Input-referred noise       | <= 350 uV rms   | 202.5 uV rms, estimate                | ss, 85 C               | met         |
-| Column power               | <= 360 uW       | 192.0 uW                              | tt                     | met         |
-| Model agreement, code 512  | <= 3 LSB        | 0 / 0.25 / 1.45 LSB                   | tt / ss / ff           | met         |
-| Model INL, 512 inputs      | <= 1 LSB        | 0.44 LSB (ideal loop 0.65 LSB)        | ss                     | met         |
+| Phase margin, 6 loops      | >= 55 deg       | 69.0 / 82.7 / 61.7 deg                | tt / ss / ff           | met         |
+| Input-referred noise       | <= 350 uV rms   | 208.6 uV rms, estimate                | ss, 85 C               | met         |
+| Column power               | <= 360 uW       | 205.6 uW                              | tt                     | met         |
+| Model agreement, code 512  | <= 3 LSB        | 1.59 / 0.36 / 1.53 LSB                | tt / ss / ff           | met         |
+| Model INL, 512 inputs      | <= 1 LSB        | 0.48 LSB (ideal loop 0.65 LSB)        | ss                     | met         |
 | Logic bench, failed checks | 0               | 0                                     | RTL and model, Icarus  | met         |
 | Reset test, unknown outputs | 0              | 0                                     | Icarus                 | met         |
 | Flow, routing and DRC      | 0               | 0 violations                          | OpenROAD, sky130hd     | met         |
-| Slack, 5 % derate, 20 MHz  | >= 0 ns         | 0.364 ns slow, 0.193 ns fast          | routed                 | met         |
-| Noise, stretch             | <= 250 uV rms   | 202.5 uV rms, estimate                | ss, 85 C               | met         |
-| Error and zero at 20 MHz   | 1.5 % FS, 2 LSB | 1.09 % FS worst, 0 LSB                | tt, ss, ff             | met         |
+| Slack, 5 % derate, 20 MHz  | >= 0 ns         | 0.272 ns slow, 0.184 ns fast          | routed                 | met         |
+| Noise, stretch             | <= 250 uV rms   | 208.6 uV rms, estimate                | ss, 85 C               | met         |
+| Error and zero at 20 MHz   | 1.5 % FS, 2 LSB | 1.02 % FS worst, 0 LSB                | tt, ss, ff             | met         |
+| integrator1 alone, phase margin | >= 55 deg  | 69.2 / 83.1 / 61.8 deg                | tt / ss / ff           | met         |
+| integrator2 alone, phase margin | >= 55 deg  | 74.0 / 83.5 / 66.7 deg                | tt / ss / ff           | met         |
 
 The project adds rows of its own, listed below with their figures from the
 same run.
 
 | Row                                | Limit            | Result                                  | Where            |
 |------------------------------------|------------------|-----------------------------------------|------------------|
-| Conversion error and zero          | 1.5 % FS, 2 LSB  | 0.75 % FS, 0 LSB                        | ff, 1.60 V       |
-| Zero input under mismatch          | <= 2 LSB         | 0.19 LSB worst of 10 samples            | ss               |
-| Loop coefficient c (5/2 by design) | 2.45 to 2.55     | 2.522 / 2.515 / 2.527                   | tt / ss / ff     |
+| Conversion error and zero          | 1.5 % FS, 2 LSB  | 0.86 % FS, 0.02 LSB                     | ff, 1.60 V       |
+| Zero input under mismatch          | <= 2 LSB         | 0.22 LSB worst of 10 samples            | ss               |
+| Loop coefficient c (5/2 by design) | 2.45 to 2.55     | 2.516 / 2.509 / 2.520                   | tt / ss / ff     |
+| Input and DAC readings of a1       | within 0.3 %     | -0.06 / -0.07 / +0.08 %                 | tt / ss / ff     |
 | OTA gain over 0.50 to 1.20 V       | >= 60 dB         | 65.32 dB worst of 90 samples            | tt, ss, ff       |
 | Same, fast and hot at 1.60 V       | >= 60 dB         | 61.11 dB worst of 30 samples            | ff, 1.60 V       |
-| Held levels of v1                  | 0.50 to 1.20 V   | 0.570 to 1.154 V                        | tt, ss, ff       |
-| Held levels of v2                  | 0.50 to 1.20 V   | 0.678 to 1.105 V                        | tt, ss, ff       |
-| integrator1 alone, phase margin    | >= 55 deg        | 68.5 / 81.9 / 61.1 deg, extracted       | tt / ss / ff     |
-| integrator1 DRC, LVS, layout fault | clean, match     | clean, match, fault caught              | KLayout, Magic, Netgen |
+| Held levels of v1                  | 0.50 to 1.20 V   | 0.593 to 1.157 V                        | tt, ss, ff       |
+| Held levels of v2                  | 0.50 to 1.20 V   | 0.690 to 1.075 V                        | tt, ss, ff       |
+| Comparator decision, 20 MHz share  | <= 3 ns          | 1.67 ns worst of 30 samples             | ss               |
+| CLK to PH1                         | <= 6.5 ns        | 5.88 ns                                 | ss               |
+| Slack on the cold slow cells       | >= 0 ns          | 0.166 ns (d itself +11.97 ns)           | ss_n40C_1v60     |
+| FORCE falls after PH1              | >= 0.2 ns        | 0.743 / 0.302 ns                        | ss / ff          |
+| Comparator clock while FORCE falls | <= 0.2 V         | 1.1 mV                                  | ss, ff           |
+| Drawn integrators, DRC, LVS, layout faults | clean, match | clean, match, both faults caught   | KLayout, Magic, Netgen |
 
 The conversion error is the worst of four rows: 0.65, 0 and 0.35 V on COL
 from a source-follower pixel, and 0.35 V on TBUS in test mode with COL held
 at 0.45 V. Each expected code is computed from the input levels measured in
-the same run. In the mismatch deck the reset conversion alone reads +2.1 to
--27.1 LSB from the ideal linear relation, which digital CDS removes. The
+the same run. In the mismatch deck the reset conversion alone reads -10.3 to
+-34.0 LSB from the ideal linear relation, which digital CDS removes. The
 noise figure is an estimate from .noise and kT/C, because ngspice has no
-periodic noise analysis, and its decks build the integrators from the leaf
-cells. The power row adds the logic's 48.65 uW from its synthesised netlist.
-Its routed netlist reads 56.72 uW (section 2.6.1 of the logic note), which
-misses the plan's 40 uW budget for the logic but leaves the column at
-200.0 uW.
+periodic noise analysis. It holds the kT/C that each reset leaves on Ci1
+and Ci2 (36.2 uV of it). The power row adds the logic's 52.82 uW from its
+synthesised netlist. Its routed netlist reads 61.45 uW (logic note,
+section 2.10), which misses the plan's 40 uW budget for the logic but
+leaves the column at 214.2 uW.
 
-Four planted faults are caught in the same run: miller_on_diode fails the
-phase margin (6.97 deg), cd2_half_unit (Cd2 at half its unit) fails the
-model's INL (2.77 LSB), decimator_updated_sum fails the logic bench (354
-failed checks), and ci1_staple_missing fails integrator1's LVS. The rows still open and their reasons are listed in
+Five planted faults are caught in the same run: miller_on_diode (the Miller
+capacitor returned to D1 in the OTA schematic and layout) fails the phase
+margin (1.18 deg at ss), cd2_half_unit (Cd2 drawn at half its unit) fails
+the model's INL (5.99 LSB), decimator_updated_sum fails the logic bench
+(345 failed checks), ci1_staple_missing fails integrator1's LVS, and
+cd2_via_on_cs2 (Cd2's bottom-plate via placed on a Cs2 unit) fails
+integrator2's LVS. The rows still open and their reasons are listed in
 `signoff/pending`. The design review table with its tests, and a design
-note for each block, the model, the logic and the crossings of the supply,
-temperature and passive ranges, are under doc/.
+note for each block, both layouts, the model, the logic and the crossings of
+the supply, temperature and passive ranges, are under doc/.
 
 ## 3. Use
 
@@ -129,26 +141,35 @@ means that everything that failed stands in `signoff/pending`.
 ## 4. Run time
 
 One channel run simulates 584 clock cycles with the logic in Icarus, on one
-ngspice thread, with integrator1 extracted. The wall time of each long run,
-read from its run folder while eight ran side by side on this 8-core
-machine, is listed below with the wall time of the whole CI run (the
-clean-clone run of 2026-12-22 at commit f0d5d82). The plan
-allows 12 minutes a corner for the channel, 8 for the model, 5 for the flow
-and 30 minutes for CI. The channel runs exceed the 12 minutes by up to two
-minutes, because the extracted integrator1 adds some 280 capacitors to the
-circuit (the schematic ran in 9 to 9.5 minutes).
+ngspice thread, with both integrators extracted. Device evaluation is two
+thirds of a run, so the channel runs simulate signoff's extraction with the
+parallel fingers of each drawn block merged (channel note, section 3). CI
+has 8 cores for 30 minutes, 14,400 core-seconds. The table below lists the
+runs of the final CI run (the clean-clone run at commit 1e07b2c), each run's
+wall time from its folder counted as core-seconds because every run uses one
+thread, as `make ci-budget` prints it from build/signoff.
 
-| Run                                 | Wall time |
-|-------------------------------------|-----------|
-| channel, tt                         | 861 s     |
-| channel, ss                         | 854 s     |
-| channel, ff                         | 823 s     |
-| channel, ff at 1.60 V               | 782 s     |
-| model, each corner                  | 256 to 263 s |
-| flow                                | 181 s     |
-| planted faults (cd2_half_unit sets it) | 253 s  |
-| CI, whole run on 8 cores (wall)     | 1558 s    |
-| CI, whole run (user CPU)            | 10244 s   |
+| Runs                                          | Count | Core-seconds |
+|-----------------------------------------------|-------|--------------|
+| channel, 10 and 20 MHz, ff at 1.60 V          | 7     | 4252         |
+| zero_mismatch, ss                             | 10    | 1668         |
+| comparator, ss                                | 30    | 959          |
+| model command, tt, ss, ff                     | 3     | 772          |
+| fault cd2_half_unit (model at ss, with its check) | 2 | 499          |
+| flow                                          | 1     | 255          |
+| coefficients                                  | 3     | 144          |
+| force_release, ss and ff                      | 2     | 94           |
+| ota_gain, 4 rows of 30 samples                | 120   | 84           |
+| power                                         | 1     | 82           |
+| fault miller_on_diode (stability)             | 4     | 41           |
+| stability, channel and both integrators       | 9     | 40           |
+| clockgen, noise, logic, other faults          | 7     | 21           |
+| All sign-off runs                             |       | 8911 of 14,400 |
+
+The whole CI run, build, unit tests, DRC, LVS and extraction included, took
+1348 s wall and 8662 s of CPU (8571 s user and 91 s system, from `times` at
+the end of `.ci/run`). The longest single run was the channel run at tt, 650 s,
+against the channel bench's 25-minute time-out.
 
 ## 5. Repository
 
