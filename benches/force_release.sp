@@ -7,7 +7,7 @@
 * and FORCE comes from the kit's cells that drive force_d in the routed
 * logic, all from one CLK. The cells are those of the path from the clk port
 * in build/flow/results/sky130hd/column_logic/base/6_final.v:
-*   clkbuf_0_clk (clkbuf_4), clkbuf_3_1__f_clk (clkbuf_4),
+*   clkbuf_0_clk (clkbuf_4), clkbuf_3_0__f_clk (clkbuf_4),
 *   ctrl.force_d (dfrtn_1, falling edge), output35 (clkdlybuf4s15_1)
 * Each net carries its total capacitance from 6_final.spef, coupling to
 * other nets grounded, and every other pin on it is a real cell input.
@@ -87,23 +87,21 @@ xroot_5    CLK_ROOT   0 0 VDD VDD LEAF_5 sky130_fd_sc_hd__clkbuf_4
 xroot_6    CLK_ROOT   0 0 VDD VDD LEAF_6 sky130_fd_sc_hd__clkbuf_4
 xroot_7    CLK_ROOT   0 0 VDD VDD LEAF_7 sky130_fd_sc_hd__clkbuf_4
 
-* the nine other flip-flops on the leaf net, D low and out of reset
-xflop_n    CLK_LEAF 0 VDD 0 0 VDD VDD Q_N sky130_fd_sc_hd__dfrtn_1
+* the seven other flip-flops on the leaf net, D low and out of reset or set
 xflop_1    CLK_LEAF 0 VDD 0 0 VDD VDD Q_1 sky130_fd_sc_hd__dfrtp_1
 xflop_2    CLK_LEAF 0 VDD 0 0 VDD VDD Q_2 sky130_fd_sc_hd__dfrtp_1
 xflop_3    CLK_LEAF 0 VDD 0 0 VDD VDD Q_3 sky130_fd_sc_hd__dfrtp_1
 xflop_4    CLK_LEAF 0 VDD 0 0 VDD VDD Q_4 sky130_fd_sc_hd__dfrtp_1
 xflop_5    CLK_LEAF 0 VDD 0 0 VDD VDD Q_5 sky130_fd_sc_hd__dfrtp_1
 xflop_6    CLK_LEAF 0 VDD 0 0 VDD VDD Q_6 sky130_fd_sc_hd__dfrtp_1
-xflop_7    CLK_LEAF 0 VDD 0 0 VDD VDD Q_7 sky130_fd_sc_hd__dfrtp_1
-xflop_8    CLK_LEAF 0 VDD 0 0 VDD VDD Q_8 sky130_fd_sc_hd__dfrtp_1
+xflop_s    CLK_LEAF 0 VDD 0 0 VDD VDD Q_S sky130_fd_sc_hd__dfstp_1
 
 * routed wiring, total of each net in 6_final.spef
-cw_clk     CLK      0 12.81f
-cw_root    CLK_ROOT 0 26.46f
-cw_leaf    CLK_LEAF 0 15.58f
-cw_q       FORCE_Q  0 0.41f
-cw_force   FORCE    0 0.74f
+cw_clk     CLK      0 14.05f
+cw_root    CLK_ROOT 0 38.00f
+cw_leaf    CLK_LEAF 0 9.03f
+cw_q       FORCE_Q  0 0.93f
+cw_force   FORCE    0 1.44f
 
 * ----------------------------------------------------------------------------
 * Analysis

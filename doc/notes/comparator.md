@@ -96,7 +96,11 @@ ff_n40C_1v95, against 1.50, 0.94 and 0.69 ns here, so the bench reads the
 smaller margin at ss and tt, and about 0.05 ns more than the cold Liberty
 corner at ff. The bench names the cells and net capacitances of one flow
 run, and a run that changes the clock tree or the output cell of force_d
-needs them updated.
+needs them updated. The decimator change of the logic note, section 2.10,
+moved force_d to another leaf of the clock tree, with seven other
+flip-flops on it and other net capacitances, and the bench was updated to
+that routed netlist. It then reads a margin of 0.748 ns at ss and 0.310 ns
+at ff (one `signoff sim` at each corner, both integrators extracted).
 
 The release was left on the falling edge and the RTL is unchanged, because
 the order holds with 0.25 ns to spare and each way to remove the race
