@@ -176,7 +176,7 @@ edge, and the decimator takes d on the falling edge.
 -----------------------------
 
 The figures below come from `.ci/run` in a fresh clone on 2026-12-22 at
-commit 1e07b2c (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
+commit 9107581 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
 ss (1.60 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
 Minimum and maximum are taken over the corners or the mismatch samples that
 the condition names, and typical is tt. The source says what was simulated:
@@ -340,9 +340,9 @@ the transistors.
      - schematic
    * - FORCE after PH1 falls
      - ss, ff
-     - 0.302
+     - 0.310
      -
-     - 0.743
+     - 0.748
      - ns
      - extracted
    * - Held levels of v1, v2

@@ -256,9 +256,10 @@ project now.
      - A deck drives the clock generator and the kit's transistor-level
        cells of the routed FORCE path (clock buffers, dfrtn_1 and the
        output buffer) from one CLK, with the comparator as the load.
-       FORCE falls 0.743 ns after PH1 at ss and 0.302 ns after it at ff
-       (0.249 ns worst of 8 samples at ff), so FORCE holds until PH1 has
-       fallen and the logic is unchanged. A latch in the comparator that
+       FORCE falls 0.748 ns after PH1 at ss and 0.310 ns after it at ff
+       in CI (0.249 ns worst of 8 samples at ff on the routed netlist
+       before the decimator change), so FORCE holds until PH1 has fallen
+       and the logic is unchanged. A latch in the comparator that
        passes FORCE only while PH1 is low would remove the race for any
        logic delay.
      - Project rows force_release_margin (0.2 ns at ss and ff) and

@@ -32,7 +32,7 @@ simulates its extracted netlist.
 ## 2. Results
 
 The figures below come from `.ci/run` in a fresh clone with an empty HOME
-at commit 1e07b2c (`signoff run signoff/channel.toml`,
+at commit 9107581 (`signoff run signoff/channel.toml`,
 `signoff/integrator1.toml` and `signoff/integrator2.toml`, 2026-12-22),
 which ended SIGNOFF PASS on all three. Both integrators are simulated from
 their extracted layouts (capacitance only, parallel fingers merged) in every
@@ -84,8 +84,8 @@ same run.
 | Comparator decision, 20 MHz share  | <= 3 ns          | 1.67 ns worst of 30 samples             | ss               |
 | CLK to PH1                         | <= 6.5 ns        | 5.88 ns                                 | ss               |
 | Slack on the cold slow cells       | >= 0 ns          | 0.166 ns (d itself +11.97 ns)           | ss_n40C_1v60     |
-| FORCE falls after PH1              | >= 0.2 ns        | 0.743 / 0.302 ns                        | ss / ff          |
-| Comparator clock while FORCE falls | <= 0.2 V         | 1.1 mV                                  | ss, ff           |
+| FORCE falls after PH1              | >= 0.2 ns        | 0.748 / 0.310 ns                        | ss / ff          |
+| Comparator clock while FORCE falls | <= 0.2 V         | 1.0 mV at most                          | ss, ff           |
 | Drawn integrators, DRC, LVS, layout faults | clean, match | clean, match, both faults caught   | KLayout, Magic, Netgen |
 
 The conversion error is the worst of four rows: 0.65, 0 and 0.35 V on COL
@@ -145,30 +145,30 @@ ngspice thread, with both integrators extracted. Device evaluation is two
 thirds of a run, so the channel runs simulate signoff's extraction with the
 parallel fingers of each drawn block merged (channel note, section 3). CI
 has 8 cores for 30 minutes, 14,400 core-seconds. The table below lists the
-runs of the final CI run (the clean-clone run at commit 1e07b2c), each run's
+runs of the final CI run (the clean-clone run at commit 9107581), each run's
 wall time from its folder counted as core-seconds because every run uses one
 thread, as `make ci-budget` prints it from build/signoff.
 
 | Runs                                          | Count | Core-seconds |
 |-----------------------------------------------|-------|--------------|
-| channel, 10 and 20 MHz, ff at 1.60 V          | 7     | 4252         |
-| zero_mismatch, ss                             | 10    | 1668         |
-| comparator, ss                                | 30    | 959          |
-| model command, tt, ss, ff                     | 3     | 772          |
-| fault cd2_half_unit (model at ss, with its check) | 2 | 499          |
-| flow                                          | 1     | 255          |
-| coefficients                                  | 3     | 144          |
-| force_release, ss and ff                      | 2     | 94           |
-| ota_gain, 4 rows of 30 samples                | 120   | 84           |
-| power                                         | 1     | 82           |
-| fault miller_on_diode (stability)             | 4     | 41           |
-| stability, channel and both integrators       | 9     | 40           |
-| clockgen, noise, logic, other faults          | 7     | 21           |
-| All sign-off runs                             |       | 8911 of 14,400 |
+| channel, 10 and 20 MHz, ff at 1.60 V          | 7     | 4315         |
+| zero_mismatch, ss                             | 10    | 1733         |
+| comparator, ss                                | 30    | 917          |
+| model command, tt, ss, ff                     | 3     | 769          |
+| fault cd2_half_unit (model at ss, with its check) | 2 | 534          |
+| flow                                          | 1     | 262          |
+| coefficients                                  | 3     | 148          |
+| force_release, ss and ff                      | 2     | 93           |
+| power                                         | 1     | 89           |
+| ota_gain, 4 rows of 30 samples                | 120   | 87           |
+| fault miller_on_diode (stability)             | 4     | 42           |
+| stability, channel and both integrators       | 9     | 35           |
+| clockgen, noise, logic, other faults          | 7     | 24           |
+| All sign-off runs                             |       | 9048 of 14,400 |
 
 The whole CI run, build, unit tests, DRC, LVS and extraction included, took
-1348 s wall and 8662 s of CPU (8571 s user and 91 s system, from `times` at
-the end of `.ci/run`). The longest single run was the channel run at tt, 650 s,
+1395 s wall and 8796 s of CPU (8703 s user and 93 s system, from `times` at
+the end of `.ci/run`). The longest single run was the channel run at tt, 649 s,
 against the channel bench's 25-minute time-out.
 
 ## 5. Repository
