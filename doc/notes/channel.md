@@ -125,3 +125,8 @@ device evaluation, 189,260 accepted and 60,432 rejected timepoints; the
 20 MHz run took 552.3 s and the run at 1.60 V 602.3 s (one `signoff sim`
 at tt, three runs side by side). The channel bench's time-out is set to
 25 minutes from these figures.
+
+The channel and model-row decks run at ngspice's default reltol of 1e-3.
+The coefficients bench erred by up to 1 mV a step at that tolerance
+(crossings note, section 3.6) and now runs at 1e-4. What the default
+tolerance does to the A3 values of a channel run was not measured.
