@@ -144,11 +144,17 @@ end
 * The comparator evaluates while its internal clock is high. A pulse here
 * after PH1 has begun to fall is the evaluation that FORCE lets through.
 let window_end = clk_fall + 10n
+let clk_int_peak = 10
 meas tran clk_int_peak max v(xchannel.xcomp.clk_int) from=$&clk_fall to=$&window_end
 
 * the decision held for ph2, +1 as forced
 let late = (forced_cs + 0.9) * tclk_cs - 2n
+let d_late = 0
 meas tran d_late find v(D) at=$&late
+if d_late < level
+  echo force_release: the forced decision was not held through ph2
+  let failed = 1
+end
 
 let ph1_ns    = 1e9 * (ph1_fall - clk_fall)
 let force_ns  = 1e9 * (force_fall - clk_fall)
