@@ -16,6 +16,7 @@
 set num_threads=1
 save v(COL) v(TBUS) v(GATE_R) v(GATE_M) v(GATE_L) v(REF_SPAN) v(A3V) v(VALID_OUT) v(D)
 save v(BITOUT) v(xchannel.xint1.ref) v(xchannel.v1) v(xchannel.v2)
+save i(vrefh_src) i(vrefl_src) i(vcmi_src) i(vcmo_src)
 
 * ----------------------------------------------------------------------------
 * Rows
@@ -116,6 +117,23 @@ while r < 4
       let cycle = cycle + 1
     end
     let part = part + 1
+  end
+
+* Charge that each reference delivers a cycle, over the signal conversion
+* of the three COL rows (reset-level charge is that of the zero row)
+  if r < 3
+    meas tran drawn_refh integ i(vrefh_src) from=$&sig_on to=$&sig_off
+    meas tran drawn_refl integ i(vrefl_src) from=$&sig_on to=$&sig_off
+    meas tran drawn_cmi  integ i(vcmi_src)  from=$&sig_on to=$&sig_off
+    meas tran drawn_cmo  integ i(vcmo_src)  from=$&sig_on to=$&sig_off
+    let q_refh = -1e15 * drawn_refh / 64
+    let q_refl = -1e15 * drawn_refl / 64
+    let q_cmi  = -1e15 * drawn_cmi / 64
+    let q_cmo  = -1e15 * drawn_cmo / 64
+    echo "q_vrefh_fc_row$&row = $&q_refh"
+    echo "q_vrefl_fc_row$&row = $&q_refl"
+    echo "q_vcmi_fc_row$&row = $&q_cmi"
+    echo "q_vcmo_fc_row$&row = $&q_cmo"
   end
 
   echo "row $&row input_v $&input a3 $&a3_value vref_span_v $&ref_mean reset_v $&level_reset signal_v $&level_signal valid $&valid_level" >> rows.txt

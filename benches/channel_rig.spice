@@ -17,8 +17,12 @@
 * ----------------------------------------------------------------------------
 * Supply and references
 * ----------------------------------------------------------------------------
+* The analog column and the logic have supplies of their own. VDDA feeds
+* the column. The logic runs behind bridges whose levels are VDDD (vddd),
+* and the power command adds its share.
+.param vddd = {vdd}
 vsupply    supply 0 {vdd}
-rsupply    supply VDD 0.5
+rsupply    supply VDDA 0.5
 
 vrefh_src  refh_src 0 1.25
 rrefh      refh_src VREFH 50
@@ -30,7 +34,7 @@ vcmo_src   cmo_src 0 0.85
 rcmo       cmo_src VCMO 50
 
 * 10 uA reference with a 100 MOhm source resistance, on a rail of its own so
-* that VDD carries the channel alone
+* that VDDA carries the channel alone
 vbias_rail BIAS_RAIL 0 {vdd}
 ibias_src  BIAS_RAIL IBIAS 10u
 rbias_src  BIAS_RAIL IBIAS 100meg
@@ -49,20 +53,21 @@ vresetn    RESETN 0 PWL(0 {vdd} 10n {vdd} 11n 0 {3*tclk + 20n} 0 {3*tclk + 21n} 
 * Channel
 * ----------------------------------------------------------------------------
 xchannel   COL TBUS VREFH VREFL VCMI VCMO IBIAS CLK
-+          RST RSTB FORCE TSEL D DB VDD 0 channel
++          RST RSTB FORCE TSEL D PH2 VDDA 0 channel
 
 * ----------------------------------------------------------------------------
 * Logic, column_logic in Icarus
 * ----------------------------------------------------------------------------
 * The Icarus shim maps ports in declaration order, inputs first, each vector
-* MSB first. Bridges switch at VDD/2 and drive 1 ns edges.
-.model to_logic   adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+* MSB first. Bridges switch at half the supply and drive 1 ns edges. PH2
+* clocks the accumulators.
+.model to_logic   adc_bridge(in_low={vddd/2} in_high={vddd/2})
+.model from_logic dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n)
 .model to_meter   dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 .model logic      d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/column_logic.vvp"])
 
-abridge_in [CLK RESETN START TEST BITS D] [dclk dresetn dstart dtest dbits dd] to_logic
-alogic     [dclk dresetn dstart dtest dbits dd]
+abridge_in [CLK PH2 RESETN START TEST BITS D] [dclk dph2 dresetn dstart dtest dbits dd] to_logic
+alogic     [dclk dph2 dresetn dstart dtest dbits dd]
 +          [drst drstb dforce dtsel dvalid dbitout
 +           dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0
 +           da17 da16 da15 da14 da13 da12 da11 da10 da9

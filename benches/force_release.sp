@@ -1,6 +1,6 @@
-* FORCE release against PH1 at the end of the forced decision
+* FORCE release and decimator clock against the column's phases
 * ============================================================================
-* force_release.sp  FORCE against PH1 after the forced decision
+* force_release.sp  FORCE and the decimator clock against the phases
 * ============================================================================
 
 * The channel converts with its clock generator, integrators and comparator,
@@ -9,8 +9,13 @@
 * in build/flow/results/sky130hd/column_logic/base/6_final.v:
 *   clkbuf_0_clk (clkbuf_4), clkbuf_3_0__f_clk (clkbuf_4),
 *   ctrl.force_d (dfrtn_1, falling edge), output35 (clkdlybuf4s15_1)
+* The decimator's clock path from the ph2 port is, in the same netlist:
+*   clkbuf_0_ph2 (clkbuf_4), then four clkbuf_4 leaves, of which
+*   clkbuf_2_0__f_ph2 drives the fewest flip-flops (seven dfrtp_1) and so
+*   gives the earliest edge.
 * Each net carries its total capacitance from 6_final.spef, coupling to
-* other nets grounded, and every other pin on it is a real cell input.
+* other nets grounded, and every other pin on it is a real cell input. The
+* cells run on the logic supply VDDD, the column on VDDA.
 
 .include spice/channel.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -23,7 +28,9 @@
 * Supply and references
 * ----------------------------------------------------------------------------
 vsupply    supply 0 {vdd}
-rsupply    supply VDD 0.5
+rsupply    supply VDDA 0.5
+vlogic     logic_supply 0 {vdd}
+rlogic     logic_supply VDD 0.5
 
 vrefh_src  refh_src 0 1.25
 rrefh      refh_src VREFH 50
@@ -65,7 +72,7 @@ vdecode    DECODE 0 PWL(0 0 {(forced - 1)*tclk + 2n} 0 {(forced - 1)*tclk + 2n +
 * Channel
 * ----------------------------------------------------------------------------
 xchannel   COL TBUS VREFH VREFL VCMI VCMO IBIAS CLK
-+          RST RSTB FORCE TSEL D DB VDD 0 channel
++          RST RSTB FORCE TSEL D PH2 VDDA 0 channel
 
 * ----------------------------------------------------------------------------
 * Logic path from clk to force_d
@@ -96,7 +103,26 @@ xflop_5    CLK_LEAF 0 VDD 0 0 VDD VDD Q_5 sky130_fd_sc_hd__dfrtp_1
 xflop_6    CLK_LEAF 0 VDD 0 0 VDD VDD Q_6 sky130_fd_sc_hd__dfrtp_1
 xflop_s    CLK_LEAF 0 VDD 0 0 VDD VDD Q_S sky130_fd_sc_hd__dfstp_1
 
+* ----------------------------------------------------------------------------
+* Decimator clock from PH2
+* ----------------------------------------------------------------------------
+xph2_root  PH2        0 0 VDD VDD PH2_ROOT sky130_fd_sc_hd__clkbuf_4
+xph2_leaf  PH2_ROOT   0 0 VDD VDD PH2_LEAF sky130_fd_sc_hd__clkbuf_4
+xph2_1     PH2_ROOT   0 0 VDD VDD PH2_LEAF_1 sky130_fd_sc_hd__clkbuf_4
+xph2_2     PH2_ROOT   0 0 VDD VDD PH2_LEAF_2 sky130_fd_sc_hd__clkbuf_4
+xph2_3     PH2_ROOT   0 0 VDD VDD PH2_LEAF_3 sky130_fd_sc_hd__clkbuf_4
+xacc_1     PH2_LEAF 0 VDD 0 0 VDD VDD A_1 sky130_fd_sc_hd__dfrtp_1
+xacc_2     PH2_LEAF 0 VDD 0 0 VDD VDD A_2 sky130_fd_sc_hd__dfrtp_1
+xacc_3     PH2_LEAF 0 VDD 0 0 VDD VDD A_3 sky130_fd_sc_hd__dfrtp_1
+xacc_4     PH2_LEAF 0 VDD 0 0 VDD VDD A_4 sky130_fd_sc_hd__dfrtp_1
+xacc_5     PH2_LEAF 0 VDD 0 0 VDD VDD A_5 sky130_fd_sc_hd__dfrtp_1
+xacc_6     PH2_LEAF 0 VDD 0 0 VDD VDD A_6 sky130_fd_sc_hd__dfrtp_1
+xacc_7     PH2_LEAF 0 VDD 0 0 VDD VDD A_7 sky130_fd_sc_hd__dfrtp_1
+
 * routed wiring, total of each net in 6_final.spef
+cw_ph2     PH2      0 13.66f
+cw_ph2root PH2_ROOT 0 14.22f
+cw_ph2leaf PH2_LEAF 0 10.84f
 cw_clk     CLK      0 14.05f
 cw_root    CLK_ROOT 0 38.00f
 cw_leaf    CLK_LEAF 0 9.03f
@@ -112,7 +138,7 @@ cw_force   FORCE    0 1.44f
 
 .control
 set num_threads=1
-save v(CLK) v(xchannel.ph1) v(FORCE) v(xchannel.xcomp.clk_int) v(D)
+save v(CLK) v(xchannel.ph1) v(xchannel.ph1d) v(PH2_LEAF) v(FORCE) v(xchannel.xcomp.clk_int) v(D)
 let tstop = (forced_cs + 0.9) * tclk_cs
 tran 20p $&tstop 0 50p
 
@@ -132,11 +158,15 @@ end
 * the falling edge of the forced cycle
 let clk_fall   = -1
 let ph1_fall   = -1
+let ph1d_fall  = -1
+let leaf_rise  = -1
 let force_fall = -1
 meas tran clk_fall   when v(CLK)=$&level fall=1 td=$&edge
 meas tran ph1_fall   when v(xchannel.ph1)=$&level fall=1 td=$&edge
+meas tran ph1d_fall  when v(xchannel.ph1d)=$&level fall=1 td=$&edge
+meas tran leaf_rise  when v(PH2_LEAF)=$&level rise=1 td=$&edge
 meas tran force_fall when v(FORCE)=$&level fall=1 td=$&edge
-if (clk_fall < 0) | (ph1_fall < 0) | (force_fall < 0)
+if (clk_fall < 0) | (ph1_fall < 0) | (ph1d_fall < 0) | (leaf_rise < 0) | (force_fall < 0)
   echo force_release: an edge of the forced cycle was not found
   let failed = 1
 end
@@ -159,6 +189,7 @@ end
 let ph1_ns    = 1e9 * (ph1_fall - clk_fall)
 let force_ns  = 1e9 * (force_fall - clk_fall)
 let margin_ns = force_ns - ph1_ns
+let decimator_ns = 1e9 * (leaf_rise - ph1d_fall)
 let peak_v    = clk_int_peak
 let forced_v  = d_late
 
@@ -166,6 +197,7 @@ if failed = 0
   echo ph1_fall_ns = $&ph1_ns
   echo force_fall_ns = $&force_ns
   echo force_margin_ns = $&margin_ns
+  echo ph1d_to_decimator_ns = $&decimator_ns
   echo clk_int_peak_v = $&peak_v
   echo forced_d_v = $&forced_v
 else

@@ -4,9 +4,10 @@
 # ============================================================================
 #
 # The channel runs in the channel bench's fixture through the first row's
-# reset conversion, and VDD power is averaged over cycles 10 to 60 of it.
+# reset conversion, and VDDA power is averaged over cycles 10 to 60 of it.
 # The bench references, IBIAS and CLK sit on rails of their own and are not
-# counted. The logic's share comes from its synthesised netlist.
+# counted. The logic's share, on VDDD, comes from its synthesised netlist,
+# and the row adds both supplies.
 
 source [file join [file dirname [info script]] deck.tcl]
 

@@ -7,14 +7,30 @@
 # ----------------------------------------------------------------------------
 
 # 20 MHz is the stretch clock, so the 10 MHz row timing holds with it. The
-# falling-edge registers (a1, a2, a3, bitout, force_d) make every path
-# between them and the rising-edge registers a half-period (25 ns) path.
+# falling-edge register (force_d) makes its paths from the rising-edge
+# registers half-period (25 ns) paths.
 create_clock -name clk -period 50.0 [get_ports clk]
 
 set_clock_uncertainty -setup 0.50 [get_clocks clk]  ;# sensor clock jitter and duty-cycle error
 set_clock_uncertainty -hold  0.10 [get_clocks clk]  ;# skew to the row logic and the comparator
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_8 -pin X [get_ports clk]  ;# column clock buffer
+
+# The accumulators and bitout are clocked by PH2 from the column's clock
+# generator, so that their switching falls after PH1D has fallen and into
+# the settling of ph2. PH2 rises half a period after CLK, later by the
+# clock generator's delay from the CLK pin: at most 8.0 ns at ss, 1.60 V,
+# -20 C and at least 1.5 ns at ff (clock generator note, and the
+# force_release bench, which prints PH1D falling to the decimator's clock).
+# Only its rising edge clocks registers.
+create_clock -name ph2 -period 50.0 -waveform {25.0 50.0} [get_ports ph2]
+set_clock_latency -source -max 8.0 [get_clocks ph2]  ;# CLK falling to PH2 rising, ss, with the column's phase line
+set_clock_latency -source -min 1.5 [get_clocks ph2]  ;# the same at ff
+
+set_clock_uncertainty -setup 0.50 [get_clocks ph2]  ;# CLK jitter and duty-cycle error carried through the clock generator
+set_clock_uncertainty -hold  0.10 [get_clocks ph2]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports ph2]  ;# the clock generator's PH2 driver seen through the column line
 
 # ----------------------------------------------------------------------------
 # Derate
@@ -32,8 +48,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $row_inputs
 set_input_delay -clock clk -max 10.0 $row_inputs  ;# row logic register and the row line across the array
 set_input_delay -clock clk -min 0.3  $row_inputs  ;# clock to output of the row logic at the fast corner
 
-# d is launched by the comparator latch after PH1 rises and is taken on the
-# falling CLK edge, half a period later. Its delay counts from the CLK pin:
+# d is launched by the comparator latch after PH1 rises and is taken as PH2
+# rises, half a period later plus the clock generator's delay. Its delay
+# counts from the CLK pin:
 # CLK to PH1 through the clock generator (5.9 ns at ss, 1.60 V, -20 C, held
 # to 6.5 ns by a project row), the comparator's decision at 1 mV through its
 # SR latch (held to 3 ns over 30 samples at ss, the 20 MHz share of its

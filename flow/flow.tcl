@@ -216,8 +216,9 @@ puts $unconstrained
 
 set rise [all_registers -rise_clock clk]
 set fall [all_registers -fall_clock clk]
+set ph2  [all_registers -rise_clock ph2]
 foreach {label from to} [list rise_to_rise $rise $rise rise_to_fall $rise $fall \
-                              fall_to_rise $fall $rise fall_to_fall $fall $fall] {
+                              rise_to_ph2 $rise $ph2 ph2_to_ph2 $ph2 $ph2 ph2_to_rise $ph2 $rise] {
     puts "paths_$label [llength [find_timing_paths -from $from -to $to -path_delay min_max]]"
     report_checks -from $from -to $to -path_delay min_max -digits 3
 }
@@ -247,7 +248,7 @@ foreach corner [dict keys $corners] {
         || [regexp -line {^Found [1-9]\d* partially unannotated drivers} [read_text $log]]} {
         fail "the SPEF leaves loaded nets unannotated at $corner, see $log"
     }
-    foreach label {rise_to_rise rise_to_fall fall_to_rise fall_to_fall} {
+    foreach label {rise_to_rise rise_to_fall rise_to_ph2 ph2_to_ph2 ph2_to_rise} {
         if {[figure $log paths_$label] == 0} {
             fail "no $label register path at $corner, see $log"
         }

@@ -9,6 +9,7 @@
 // VCMO, y1 and y2, in volts.
 module channel_model (
     input  logic clk,
+    output logic ph2,
     input  logic rst,
     input  logic force_d,
     input  logic tsel,
@@ -103,6 +104,10 @@ module channel_model (
     real y2_next;
 
     initial d = 1'b1;
+
+    // PH2 of the clock generator, CLK inverted and late by its gap
+    initial ph2 = 1'b0;
+    always @(clk) ph2 <= #4 !clk;
 
     // The comparator decides on v2 as ph1 begins, or is preset by FORCE.
     always @(posedge clk)

@@ -14,6 +14,7 @@ module convert_tb;
     logic               test    = 1'b0;
     logic               bits    = 1'b0;
     logic               d;
+    logic               ph2;
     logic               rst;
     logic               rst_n;
     logic               force_d;
@@ -29,6 +30,7 @@ module convert_tb;
 
     channel_model analog_part (
         .clk     (clk),
+        .ph2     (ph2),
         .rst     (rst),
         .force_d (force_d),
         .tsel    (tsel),

@@ -9,6 +9,7 @@
 // force_d drives the comparator's FORCE pin (force is a reserved word).
 module column_logic (
     input  logic               clk,
+    input  logic               ph2,
     input  logic               reset_n,
     input  logic               start,
     input  logic               test,
@@ -51,8 +52,12 @@ module column_logic (
     // driver takes one enable and the reset switches need both.
     assign rst_n = !rst;
 
+    // The accumulators update on PH2 from the clock generator, after PH1D
+    // has fallen, so that their supply current falls into the settling of
+    // ph2 and never onto a sampling edge.
     decimator decim (
         .clk     (clk),
+        .ph2     (ph2),
         .reset_n (reset_n),
         .clear   (clear),
         .enable  (enable),

@@ -6,6 +6,7 @@
 
 module decimator (
     input  logic               clk,
+    input  logic               ph2,
     input  logic               reset_n,
     input  logic               clear,
     input  logic               enable,
@@ -46,9 +47,10 @@ module decimator (
     assign a3_zero = a3 + step;
     assign a3_one  = a3_zero + (sign ? 18'sd5 : -18'sd5);
 
-    // d is sampled on the falling CLK edge, after the comparator has latched
-    // its decision in the CLK-high half.
-    always_ff @(negedge clk or negedge reset_n) begin
+    // d is sampled as PH2 rises, after the comparator has latched its
+    // decision in ph1 and after PH1D has fallen. The SR latch holds d
+    // through ph2.
+    always_ff @(posedge ph2 or negedge reset_n) begin
         if (!reset_n) begin
             a1 <= '0;
             a2 <= '0;
@@ -71,7 +73,7 @@ module decimator (
     // Raw stream
     // ------------------------------------------------------------------------
 
-    always_ff @(negedge clk or negedge reset_n) begin
+    always_ff @(posedge ph2 or negedge reset_n) begin
         if (!reset_n)
             bitout <= 1'b0;
         else

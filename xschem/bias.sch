@@ -14,16 +14,35 @@ C {opin.sym} -300 -640 0 0 {name=p3 lab=IB2}
 C {iopin.sym} -300 -610 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -580 0 0 {name=p5 lab=VSS}
 T {Reference branch} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -450 0 0 {name=R0
+C {sky130_fd_pr/res_high_po.sym} 100 -450 0 0 {name=R0A
 W=0.35
-L=30
+L=10
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 100 -480 0 1 {name=l1 lab=IBIAS}
-C {lab_pin.sym} 100 -420 0 1 {name=l2 lab=NB}
+C {lab_pin.sym} 100 -420 0 1 {name=l2 lab=NR1}
 C {lab_pin.sym} 80 -450 0 0 {name=l3 lab=VSS}
-T {about 30 kOhm, 0.3 V at 10 uA. Sets the cascode gate above NB} 170 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 -450 0 0 {name=R0B
+W=0.35
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 250 -480 0 1 {name=l28 lab=NR1}
+C {lab_pin.sym} 250 -420 0 1 {name=l29 lab=NR2}
+C {lab_pin.sym} 230 -450 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -450 0 0 {name=R0C
+W=0.35
+L=10
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 400 -480 0 1 {name=l31 lab=NR2}
+C {lab_pin.sym} 400 -420 0 1 {name=l32 lab=NB}
+C {lab_pin.sym} 380 -450 0 0 {name=l33 lab=VSS}
+T {R0, about 33 kOhm in all, 0.33 V at 10 uA. Sets the cascode gate above NB} 100 -400 0 0 0.2 0.2 {}
+T {three 10 um segments in series, as drawn, to fold 30 um into the 20 um column} 100 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=MC0
 L=2
 W=4

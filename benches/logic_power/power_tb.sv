@@ -7,6 +7,7 @@
 module power_tb;
 
     logic        clk     = 1'b0;
+    logic        ph2     = 1'b0;
     logic        reset_n = 1'b0;
     logic        start   = 1'b0;
     logic        test    = 1'b0;
@@ -23,6 +24,7 @@ module power_tb;
 
     column_logic dut (
         .clk     (clk),
+        .ph2     (ph2),
         .reset_n (reset_n),
         .start   (start),
         .test    (test),
@@ -39,6 +41,9 @@ module power_tb;
     );
 
     always #50 clk = !clk;
+
+    // PH2 of the clock generator, CLK inverted and 4 ns late
+    always @(clk) ph2 <= #4 !clk;
 
     // ------------------------------------------------------------------------
     // Ideal loop at mid-scale

@@ -9,6 +9,8 @@ module code_tb;
     import logic_reference::*;
 
     logic               clk     = 1'b0;
+
+    logic               ph2     = 1'b0;
     logic               reset_n = 1'b0;
     logic               clear   = 1'b0;
     logic               enable  = 1'b0;
@@ -28,6 +30,9 @@ module code_tb;
     decimator dut (.*);
 
     always #50 clk = !clk;
+
+    // PH2 of the clock generator, CLK inverted and 4 ns late
+    always @(clk) ph2 <= #4 !clk;
 
     `include "decimator_rows.svh"
 

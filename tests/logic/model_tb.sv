@@ -14,6 +14,7 @@ module model_tb;
     logic               test    = 1'b0;
     logic               bits    = 1'b0;
     logic               d;
+    logic               ph2;
     logic               rst;
     logic               rst_n;
     logic               force_d;
@@ -33,6 +34,7 @@ module model_tb;
 
     channel_model analog_part (
         .clk     (clk),
+        .ph2     (ph2),
         .rst     (rst),
         .force_d (force_d),
         .tsel    (tsel),

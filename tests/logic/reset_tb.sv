@@ -7,6 +7,8 @@
 module reset_tb;
 
     logic               clk     = 1'b0;
+
+    logic               ph2     = 1'b0;
     logic               reset_n = 1'b1;
     logic               start   = 1'b0;
     logic               test    = 1'b0;
@@ -29,6 +31,9 @@ module reset_tb;
     column_logic dut (.*);
 
     always #50 clk = !clk;
+
+    // PH2 of the clock generator, CLK inverted and 4 ns late
+    always @(clk) ph2 <= #4 !clk;
 
     // ------------------------------------------------------------------------
     // Checks

@@ -9,6 +9,8 @@ module sequence_tb;
     import logic_reference::*;
 
     logic               clk     = 1'b0;
+
+    logic               ph2     = 1'b0;
     logic               reset_n = 1'b0;
     logic               start   = 1'b0;
     logic               test    = 1'b0;
@@ -31,6 +33,9 @@ module sequence_tb;
     column_logic dut (.*);
 
     always #50 clk = !clk;
+
+    // PH2 of the clock generator, CLK inverted and 4 ns late
+    always @(clk) ph2 <= #4 !clk;
 
     // ------------------------------------------------------------------------
     // Row model from the cycle table
