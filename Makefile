@@ -10,7 +10,7 @@ BUILD      := build
 LEAF_CELLS := bias ota tgate input_mux comparator clockgen
 LEAF_SPICE := $(LEAF_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all xschem lvs-views layout extracted layout-png ci-budget logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
+.PHONY: all xschem lvs-views layout extracted layout-png ci-budget strap-drop logic test test-unit test-logic logic-power logic-power-routed flow convert model plots clean
 
 all: xschem lvs-views layout extracted logic
 
@@ -33,7 +33,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # wire capacitors (lvs_ignore), because its extraction carries the real ones.
 LVS_CELLS := ota tgate input_mux
 
-DRAWN      := integrator1 integrator2
+BLOCKS     := integrator1 integrator2 comparator clockgen bias
+DRAWN      := $(BLOCKS) channel
 
 lvs-views: $(DRAWN:%=$(BUILD)/lvs/%.spice)
 
@@ -49,6 +50,14 @@ $(BUILD)/lvs/integrator1.spice: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice) spice/integr
 
 $(BUILD)/lvs/integrator2.spice: $(BUILD)/lvs/ota.spice $(BUILD)/lvs/tgate.spice spice/integrator2.spice
 	cat $^ > $@
+
+# The column's view holds every block, and the channel subcircuit without
+# the includes that the benches use.
+$(BUILD)/lvs/channel.spice: $(LVS_CELLS:%=$(BUILD)/lvs/%.spice) $(BUILD)/lvs/comparator.spice \
+                            $(BUILD)/lvs/clockgen.spice $(BUILD)/lvs/bias.spice \
+                            spice/integrator1.spice spice/integrator2.spice spice/channel.spice
+	cat $(filter-out spice/channel.spice,$^) > $@
+	grep -v '^\.include' spice/channel.spice >> $@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -70,6 +79,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PARTS)
 	  < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no GDS in $@"; exit 1; }
 
+# The column reads every block's GDS as it stands.
+$(BUILD)/layout/channel.gds: layout/column.tcl layout/draw.tcl $(BLOCKS:%=$(BUILD)/layout/%.gds)
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	  < /dev/null > channel.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/channel.log; echo "no GDS in $@"; exit 1; }
+
 # The channel runs simulate signoff's extraction of each drawn block with its
 # parallel fingers merged, which keeps every wiring capacitor and halves the
 # MOSFETs that each timepoint evaluates.
@@ -79,9 +96,16 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/lvs/%.spice la
 	signoff extract signoff/$*.toml $*
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
+# The column is extracted under its own configuration, which signs it off
+# on signoff's extraction as it stands.
+$(BUILD)/extracted/channel_merged.spice: $(BUILD)/layout/channel.gds $(BUILD)/lvs/channel.spice layout/merge_fingers.tcl
+	signoff extract signoff/column.toml channel
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/channel.spice $@
+
 layout-png: layout
-	$(PYTHON_EXE) layout/integrator_png.py $(BUILD)/layout/integrator1.gds doc/integrator1_layout.png
-	$(PYTHON_EXE) layout/integrator_png.py $(BUILD)/layout/integrator2.gds doc/integrator2_layout.png
+	$(PYTHON_EXE) layout/layout_png.py $(BUILD)/layout/integrator1.gds doc/integrator1_layout.png
+	$(PYTHON_EXE) layout/layout_png.py $(BUILD)/layout/integrator2.gds doc/integrator2_layout.png
+	$(PYTHON_EXE) layout/layout_png.py $(BUILD)/layout/channel.gds doc/column_layout.png
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -141,12 +165,26 @@ plots:
 	$(PLOT_ENV)/bin/python doc/plots.py $(BUILD)/signoff/channel/spec doc
 
 # ----------------------------------------------------------------------------
+# Reference drop along a row
+# ----------------------------------------------------------------------------
+
+# Charge from the channel run at tt of the last whole sign-off, straps from
+# the built column
+strap-drop:
+	tclsh doc/strap_drop.tcl $(BUILD)/layout/channel_straps.txt \
+	  $(BUILD)/signoff/channel/spec/channel/tt/run.log $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+
+# ----------------------------------------------------------------------------
 # CI budget
 # ----------------------------------------------------------------------------
 
-# Core-seconds of every run of the last whole sign-off, for the README
+# Core-seconds of every run of the last whole sign-off and its critical
+# path, for the README
+CONFIGS := channel column comparator clockgen bias integrator1 integrator2
+
 ci-budget:
-	tclsh doc/ci_budget.tcl $(BUILD)/signoff/channel $(BUILD)/signoff/integrator1 $(BUILD)/signoff/integrator2
+	tclsh doc/ci_budget.tcl -build $(BUILD)/ci_build_start $(BUILD)/ci_build_end \
+	  $(CONFIGS:%=$(BUILD)/signoff/%)
 
 # ----------------------------------------------------------------------------
 # Crossings

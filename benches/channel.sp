@@ -17,6 +17,7 @@ set num_threads=1
 save v(COL) v(TBUS) v(GATE_R) v(GATE_M) v(GATE_L) v(REF_SPAN) v(A3V) v(VALID_OUT) v(D)
 save v(BITOUT) v(xchannel.xint1.ref) v(xchannel.v1) v(xchannel.v2)
 save i(vrefh_src) i(vrefl_src) i(vcmi_src) i(vcmo_src)
+save v(CLK) v(xchannel.ph1) v(xchannel.ph1d) v(PH2) v(xchannel.ph2d)
 
 * ----------------------------------------------------------------------------
 * Rows
@@ -142,6 +143,46 @@ while r < 4
   echo "signal_v_row$&row = $&level_signal"
   let r = r + 1
 end
+
+* ----------------------------------------------------------------------------
+* Phases
+* ----------------------------------------------------------------------------
+* CLK to PH1 and the four non-overlap gaps on the column's phase lines, at
+* half the supply, in the first row's cycle 20
+let half    = vdd_cs / 2
+let cycle20 = (first_cs + 20) * tclk_cs - 2n
+meas tran clk_rise  when v(CLK)=$&half rise=1 td=$&cycle20
+meas tran ph1_rise  when v(xchannel.ph1)=$&half rise=1 td=$&cycle20
+meas tran ph1d_rise when v(xchannel.ph1d)=$&half rise=1 td=$&cycle20
+meas tran ph1_fall  when v(xchannel.ph1)=$&half fall=1 td=$&cycle20
+meas tran ph1d_fall when v(xchannel.ph1d)=$&half fall=1 td=$&cycle20
+meas tran ph2_rise  when v(PH2)=$&half rise=1 td=$&ph1_fall
+meas tran ph2d_rise when v(xchannel.ph2d)=$&half rise=1 td=$&ph1d_fall
+meas tran ph2_fall  when v(PH2)=$&half fall=1 td=$&ph2_rise
+meas tran ph2d_fall when v(xchannel.ph2d)=$&half fall=1 td=$&ph2d_rise
+meas tran ph1_next  when v(xchannel.ph1)=$&half rise=1 td=$&ph2_fall
+meas tran ph1d_next when v(xchannel.ph1d)=$&half rise=1 td=$&ph2d_fall
+let clk_to_ph1 = 1e9 * (ph1_rise - clk_rise)
+let gap_12   = 1e9 * (ph2_rise - ph1_fall)
+let gap_21   = 1e9 * (ph1_next - ph2_fall)
+let gap_12d  = 1e9 * (ph2d_rise - ph1d_fall)
+let gap_21d  = 1e9 * (ph1d_next - ph2d_fall)
+let gap_least = gap_12
+if gap_21 < gap_least
+  let gap_least = gap_21
+end
+if gap_12d < gap_least
+  let gap_least = gap_12d
+end
+if gap_21d < gap_least
+  let gap_least = gap_21d
+end
+echo "clk_to_ph1_ns = $&clk_to_ph1"
+echo "gap_ph1_ph2_ns = $&gap_12"
+echo "gap_ph2_ph1_ns = $&gap_21"
+echo "gap_ph1d_ph2d_ns = $&gap_12d"
+echo "gap_ph2d_ph1d_ns = $&gap_21d"
+echo "gap_min_ns = $&gap_least"
 
 * raw stream of the fourth row against the decisions, counted in cycles
 let row4      = (first_cs + 3 * period_cs) * tclk_cs

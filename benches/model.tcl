@@ -222,7 +222,7 @@ proc model::main {} {
     set figures [dict create]
     foreach {bench path names} $benches {
         set text [deck::assemble $path $root $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                      {spice/integrator1.spice spice/integrator2.spice}]
+                      {spice/channel.spice spice/integrator1.spice spice/integrator2.spice}]
         set deck_path [file join $folder $bench.sp]
         deck::write $deck_path $text
         set output [deck::simulate $deck_path [file join $folder $bench.log]]

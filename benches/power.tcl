@@ -69,10 +69,9 @@ proc power::main {} {
         }
     }
     # The fixture is copied in with the project root written into the
-    # co-simulation path, and both integrators come from the netlist,
-    # extracted.
+    # co-simulation path, and the column comes from the netlist, extracted.
     set fixture [file join $env(SIGNOFF_DIR) channel_fixture.spice]
-    deck::write $fixture [deck::inline benches/channel_fixture.spice [pwd] {spice/integrator1.spice spice/integrator2.spice}]
+    deck::write $fixture [deck::inline benches/channel_fixture.spice [pwd] {spice/channel.spice spice/integrator1.spice spice/integrator2.spice}]
 
     set text [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $window_start $window_end]
     set text [string map [list @vdd_value@ $env(SIGNOFF_VDD)] $text]

@@ -11,15 +11,17 @@
 # one thread, so its wall time is its core-seconds. The post script of a run, where there is one, is counted
 # until post.log was last written. Runs are grouped by the folder under the
 # configuration's spec/ or faults/ folder, and printed as a Markdown table
-# against the 14,400 core-seconds of 8 cores for 30 minutes.
+# against the 14,400 core-seconds of 8 cores for 30 minutes. The
+# configurations run concurrently after the build, so the wall-time
+# critical path is the build and then the longest configuration.
 
 namespace eval budget {
     variable cores   8
     variable seconds 1800
 }
 
-# Every run folder below a root, with its group and its duration
-proc budget::runs {root} {
+# Every run folder below a root, with its start and end in seconds
+proc budget::folders {root} {
     if {![file isdirectory $root]} {
         error "no sign-off folder $root"
     }
@@ -50,13 +52,64 @@ proc budget::runs {root} {
         if {[file exists $post]} {
             set end [expr {max($end, [file mtime $post])}]
         }
-        set duration [expr {$end - [file mtime $command]}]
-        if {$duration < 0} {
+        set start [file mtime $command]
+        if {$end < $start} {
             error "run $folder ends before it starts"
         }
-        lappend result [list [group $root $folder] $duration]
+        lappend result [list $folder $start $end]
     }
     return $result
+}
+
+# Every run folder below a root, with its group and its duration
+proc budget::runs {root} {
+    set result {}
+    foreach entry [folders $root] {
+        lassign $entry folder start end
+        lappend result [list [group $root $folder] [expr {$end - $start}]]
+    }
+    return $result
+}
+
+# First start and last end of the runs below a root
+proc budget::span {root} {
+    set entries [folders $root]
+    if {[llength $entries] == 0} {
+        error "no run folder under $root"
+    }
+    set first [lindex $entries 0 1]
+    set last  [lindex $entries 0 2]
+    foreach entry $entries {
+        lassign $entry folder start end
+        set first [expr {min($first, $start)}]
+        set last  [expr {max($last, $end)}]
+    }
+    return [list $first $last]
+}
+
+# Wall time of the build and of each configuration, which run concurrently
+# after it, and the critical path: the build, then the longest of them
+proc budget::critical {build_start build_end roots} {
+    variable seconds
+    foreach value [list $build_start $build_end] {
+        if {![string is integer -strict $value]} {
+            error "build time is not a whole number of seconds: $value"
+        }
+    }
+    if {$build_end < $build_start} {
+        error "the build ends before it starts"
+    }
+    set build [expr {$build_end - $build_start}]
+    set lines [list "| Step | Wall seconds |" "|------|--------------|" "| build and unit tests | $build |"]
+    set longest 0
+    foreach root $roots {
+        lassign [span $root] first last
+        set wall [expr {$last - $first}]
+        set longest [expr {max($longest, $wall)}]
+        lappend lines "| [file tail $root] | $wall |"
+    }
+    lappend lines "| critical path, build then the longest configuration | [expr {$build + $longest}] of $seconds |"
+    return [join $lines \n]
 }
 
 # The configuration's name and the bench or fault folder of a run
@@ -99,12 +152,35 @@ proc budget::table {roots} {
     return [join $lines \n]
 }
 
+proc budget::read_seconds {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
+# With -build START_FILE END_FILE, the critical path follows the table.
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] == 0} {
-        puts stderr "usage: ci_budget.tcl SIGNOFF_FOLDER ..."
+    set build {}
+    if {[lindex $argv 0] eq "-build"} {
+        set build [lrange $argv 1 2]
+        set argv [lrange $argv 3 end]
+    }
+    if {[llength $argv] == 0 || ([llength $build] > 0 && [llength $build] != 2)} {
+        puts stderr "usage: ci_budget.tcl ?-build START_FILE END_FILE? SIGNOFF_FOLDER ..."
         exit 1
     }
-    if {[catch {puts [budget::table $argv]} message]} {
+    if {[catch {
+        puts [budget::table $argv]
+        if {[llength $build] == 2} {
+            puts ""
+            puts [budget::critical [budget::read_seconds [lindex $build 0]] \
+                      [budget::read_seconds [lindex $build 1]] $argv]
+        }
+    } message]} {
         puts stderr "ci_budget: $message"
         exit 1
     }

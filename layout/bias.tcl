@@ -31,10 +31,10 @@ set ib2_x  13.29
 # Each end finger is a dummy tied on all terminals to the stripe beside it,
 # because a dummy whose gate sat on VSS would join two different nets.
 
-set stack {nfet_01v8 {w 2 l 2 nf 6 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}}   ;# W 2 L 2 units, the schematic's unit
-set row_b  5.95
-set row_a  8.75
-set half   1.0                     ;# half the diffusion height
+set stack {nfet_01v8 {w 2 l 2 nf 6 guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}}   ;# W 2 L 2, the schematic's unit
+set row_b 5.95
+set row_a 8.75
+set half  1.0                      ;# half the diffusion height
 proc stripe {index} { expr {10.0 + ($index - 3) * 2.29} }
 proc gate {index} { expr {10.0 + ($index - 2.5) * 2.29} }
 
@@ -47,7 +47,7 @@ set ibias_y [expr {$above_a + 0.5}]           ;# IBIAS gates
 set nb_y    [expr {$ibias_y + 0.5}]           ;# NB line back to the left
 set ib1_y   [expr {$nb_y + 0.5}]              ;# IB1 across to its track
 
-# Gate contact under the given gate column, with its poly from the row edge
+# Gate contact of one gate column, with its poly from the row edge
 proc gate_contact {index y edge} {
     set x [gate $index]
     rect poly [expr {$x - 1.0}] $edge [expr {$x + 1.0}] [expr {$y + ($y > $edge ? 0.165 : -0.165)}]
@@ -97,13 +97,15 @@ rect li [expr {[stripe 2] - 0.085}] [expr {$gap_y - 0.085}] [expr {[stripe 4] + 
 # R0 is three 10 um segments in series. IBIAS enters the bottom segment at
 # the right and NB leaves the top one at the left, below row B's NB end.
 
-set res_y 2.6
+set res_y     2.6
 set res_pitch 0.83
 device r0 res_high_po_0p35 {w 0.35 l 10 nx 3 guard 0} 10.0 $res_y 90   ;# 30 um in three 10 um segments
-set seg_low  [expr {$res_y - $res_pitch}]
-set seg_high [expr {$res_y + $res_pitch}]
+set seg_low    [expr {$res_y - $res_pitch}]
+set seg_high   [expr {$res_y + $res_pitch}]
 set head_left  3.1
 set head_right 16.9
+
+# heads in series: low and middle at the left, middle and high at the right
 rect m1 [expr {$head_left - 0.15}] [expr {$seg_low - 0.125}] [expr {$head_left + 0.15}] [expr {$res_y + 0.125}]
 rect m1 [expr {$head_right - 0.15}] [expr {$res_y - 0.125}] [expr {$head_right + 0.15}] [expr {$seg_high + 0.125}]
 
@@ -159,13 +161,13 @@ proc tap_strip {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
     if {$x2 - $x1 > $y2 - $y1} {
         set cy [expr {($y1 + $y2) / 2.0}]
-        rect li  [expr {$x1 + 0.04}] [expr {$cy - 0.085}] [expr {$x2 - 0.04}] [expr {$cy + 0.085}]
-        rect psc [expr {$x1 + 0.12}] [expr {$cy - 0.085}] [expr {$x2 - 0.12}] [expr {$cy + 0.085}]
+        rect li   [expr {$x1 + 0.04}] [expr {$cy - 0.085}] [expr {$x2 - 0.04}] [expr {$cy + 0.085}]
+        rect psc  [expr {$x1 + 0.12}] [expr {$cy - 0.085}] [expr {$x2 - 0.12}] [expr {$cy + 0.085}]
         rect mcon [expr {$x1 + 0.12}] [expr {$cy - 0.085}] [expr {$x2 - 0.12}] [expr {$cy + 0.085}]
     } else {
         set cx [expr {($x1 + $x2) / 2.0}]
-        rect li  [expr {$cx - 0.085}] [expr {$y1 + 0.04}] [expr {$cx + 0.085}] [expr {$y2 - 0.04}]
-        rect psc [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
+        rect li   [expr {$cx - 0.085}] [expr {$y1 + 0.04}] [expr {$cx + 0.085}] [expr {$y2 - 0.04}]
+        rect psc  [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
         rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.12}] [expr {$cx + 0.085}] [expr {$y2 - 0.12}]
     }
 }

@@ -27,22 +27,4 @@ xint2      V1 VREFH VREFL VCMI VCMO V2 SUM2 SUM2
 +          PH1 PH1D PH2 PH2D D DB RST RSTB IB2 VDDA VSSA integrator2
 xcomp      V2 VCMO PH1 FORCE D DB VDDA VSSA comparator
 
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-* Phases and the decision run the length of both integrators, about 150 um
-* of metal1 at 0.2 fF/um.
-cw_ph1     PH1   VSSA 30f
-cw_ph1d    PH1D  VSSA 30f
-cw_ph2     PH2   VSSA 30f
-cw_ph2d    PH2D  VSSA 30f
-cw_d       D     VSSA 30f
-cw_db      DB    VSSA 30f
-cw_rst     RST   VSSA 30f
-cw_rstb    RSTB  VSSA 30f
-cw_v1      V1    VSSA 15f
-cw_v2      V2    VSSA 10f
-cw_ib1     IB1   VSSA 10f
-cw_ib2     IB2   VSSA 10f
-
 .ends channel

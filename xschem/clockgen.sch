@@ -208,8 +208,8 @@ C {lab_pin.sym} 1160 0 0 0 {name=l50 lab=GATE1}
 C {lab_pin.sym} 1200 0 0 1 {name=l51 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -150 0 0 {name=M103P
 L=0.15
-W=3
-nf=1
+W=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,11 +224,11 @@ C {lab_pin.sym} 1500 -180 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 1500 -120 0 1 {name=l53 lab=PH1}
 C {lab_pin.sym} 1460 -150 0 0 {name=l54 lab=PH1_PRE}
 C {lab_pin.sym} 1500 -150 0 1 {name=l55 lab=VDD}
-T {1.5 and 3 um drive six switches, the comparator and 30 fF} 1550 -125 0 0 0.2 0.2 {}
+T {3 and 6 um in four fingers drive a 450 um phase line (90 fF), six switches and the comparator} 1550 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=M103N
 L=0.15
-W=1.5
-nf=1
+W=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -393,8 +393,8 @@ C {lab_pin.sym} 2660 0 0 0 {name=l90 lab=DELAY1_B}
 C {lab_pin.sym} 2700 0 0 1 {name=l91 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 -150 0 0 {name=M108P
 L=0.15
-W=3
-nf=1
+W=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -409,11 +409,11 @@ C {lab_pin.sym} 3000 -180 0 1 {name=l92 lab=VDD}
 C {lab_pin.sym} 3000 -120 0 1 {name=l93 lab=PH1D}
 C {lab_pin.sym} 2960 -150 0 0 {name=l94 lab=PH1D_PRE}
 C {lab_pin.sym} 3000 -150 0 1 {name=l95 lab=VDD}
-T {1.5 and 3 um drive six switches and 30 fF} 3050 -125 0 0 0.2 0.2 {}
+T {3 and 6 um in four fingers drive a 450 um phase line (90 fF) and six switches} 3050 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 0 0 0 {name=M108N
 L=0.15
-W=1.5
-nf=1
+W=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -466,7 +466,7 @@ C {lab_pin.sym} 3300 30 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 3260 0 0 0 {name=l106 lab=PH1D}
 C {lab_pin.sym} 3300 0 0 1 {name=l107 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3580 -150 0 0 {name=M110P
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -483,9 +483,9 @@ C {lab_pin.sym} 3600 -180 0 1 {name=l108 lab=VDD}
 C {lab_pin.sym} 3600 -120 0 1 {name=l109 lab=GAP1_A}
 C {lab_pin.sym} 3560 -150 0 0 {name=l110 lab=PH1D}
 C {lab_pin.sym} 3600 -150 0 1 {name=l111 lab=VDD}
-T {L 1.5 um sets a 1.5 ns gap at ff} 3650 -125 0 0 0.2 0.2 {}
+T {L 1.2 um keeps 1.4 ns of gap at ff and CLK to PH1 within 6.5 ns at ss} 3650 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3580 0 0 0 {name=M110N
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -503,7 +503,7 @@ C {lab_pin.sym} 3600 30 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 3560 0 0 0 {name=l114 lab=PH1D}
 C {lab_pin.sym} 3600 0 0 1 {name=l115 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3880 -150 0 0 {name=M111P
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -520,9 +520,9 @@ C {lab_pin.sym} 3900 -180 0 1 {name=l116 lab=VDD}
 C {lab_pin.sym} 3900 -120 0 1 {name=l117 lab=GAP1_B}
 C {lab_pin.sym} 3860 -150 0 0 {name=l118 lab=GAP1_A}
 C {lab_pin.sym} 3900 -150 0 1 {name=l119 lab=VDD}
-T {L 1.5 um, as above} 3950 -125 0 0 0.2 0.2 {}
+T {L 1.2 um, as above} 3950 -125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 0 0 0 {name=M111N
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -652,8 +652,8 @@ C {lab_pin.sym} 1160 1400 0 0 {name=l146 lab=GATE2}
 C {lab_pin.sym} 1200 1400 0 1 {name=l147 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 1250 0 0 {name=M203P
 L=0.15
-W=3
-nf=1
+W=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -668,11 +668,11 @@ C {lab_pin.sym} 1500 1220 0 1 {name=l148 lab=VDD}
 C {lab_pin.sym} 1500 1280 0 1 {name=l149 lab=PH2}
 C {lab_pin.sym} 1460 1250 0 0 {name=l150 lab=PH2_PRE}
 C {lab_pin.sym} 1500 1250 0 1 {name=l151 lab=VDD}
-T {1.5 and 3 um drive six switches, the comparator and 30 fF} 1550 1275 0 0 0.2 0.2 {}
+T {3 and 6 um in four fingers drive a 450 um phase line (90 fF), six switches and the comparator} 1550 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 1400 0 0 {name=M203N
 L=0.15
-W=1.5
-nf=1
+W=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -837,8 +837,8 @@ C {lab_pin.sym} 2660 1400 0 0 {name=l186 lab=DELAY2_B}
 C {lab_pin.sym} 2700 1400 0 1 {name=l187 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 1250 0 0 {name=M208P
 L=0.15
-W=3
-nf=1
+W=6
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -853,11 +853,11 @@ C {lab_pin.sym} 3000 1220 0 1 {name=l188 lab=VDD}
 C {lab_pin.sym} 3000 1280 0 1 {name=l189 lab=PH2D}
 C {lab_pin.sym} 2960 1250 0 0 {name=l190 lab=PH2D_PRE}
 C {lab_pin.sym} 3000 1250 0 1 {name=l191 lab=VDD}
-T {1.5 and 3 um drive six switches and 30 fF} 3050 1275 0 0 0.2 0.2 {}
+T {3 and 6 um in four fingers drive a 450 um phase line (90 fF) and six switches} 3050 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 1400 0 0 {name=M208N
 L=0.15
-W=1.5
-nf=1
+W=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -910,7 +910,7 @@ C {lab_pin.sym} 3300 1430 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 3260 1400 0 0 {name=l202 lab=PH2D}
 C {lab_pin.sym} 3300 1400 0 1 {name=l203 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3580 1250 0 0 {name=M210P
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -927,9 +927,9 @@ C {lab_pin.sym} 3600 1220 0 1 {name=l204 lab=VDD}
 C {lab_pin.sym} 3600 1280 0 1 {name=l205 lab=GAP2_A}
 C {lab_pin.sym} 3560 1250 0 0 {name=l206 lab=PH2D}
 C {lab_pin.sym} 3600 1250 0 1 {name=l207 lab=VDD}
-T {L 1.5 um sets a 1.5 ns gap at ff} 3650 1275 0 0 0.2 0.2 {}
+T {L 1.2 um keeps 1.4 ns of gap at ff and CLK to PH1 within 6.5 ns at ss} 3650 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3580 1400 0 0 {name=M210N
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -947,7 +947,7 @@ C {lab_pin.sym} 3600 1430 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 3560 1400 0 0 {name=l210 lab=PH2D}
 C {lab_pin.sym} 3600 1400 0 1 {name=l211 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3880 1250 0 0 {name=M211P
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1
@@ -964,9 +964,9 @@ C {lab_pin.sym} 3900 1220 0 1 {name=l212 lab=VDD}
 C {lab_pin.sym} 3900 1280 0 1 {name=l213 lab=GAP2_B}
 C {lab_pin.sym} 3860 1250 0 0 {name=l214 lab=GAP2_A}
 C {lab_pin.sym} 3900 1250 0 1 {name=l215 lab=VDD}
-T {L 1.5 um, as above} 3950 1275 0 0 0.2 0.2 {}
+T {L 1.2 um, as above} 3950 1275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 1400 0 0 {name=M211N
-L=1.5
+L=1.2
 W=0.42
 nf=1
 mult=1

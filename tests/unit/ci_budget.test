@@ -72,4 +72,27 @@ test empty {a folder with no run fails} -body {
     budget::table [list [file join $tree empty]]
 } -returnCodes error -match glob -result {no run folder under *}
 
+# ----------------------------------------------------------------------------
+# Critical path of concurrent configurations
+# ----------------------------------------------------------------------------
+set other [file join $tree column]
+make_run [file join $other spec channel tt] 900
+test span_known {a configuration spans its first start to its last end} -body {
+    budget::span $config
+} -result {1000 1805}
+
+test critical_longest {the build, then the longest configuration, in both orders} -body {
+    set forward  [lindex [split [budget::critical 400 700 [list $config $other]] \n] end]
+    set backward [lindex [split [budget::critical 400 700 [list $other $config]] \n] end]
+    list $forward $backward
+} -result {{| critical path, build then the longest configuration | 1200 of 1800 |} {| critical path, build then the longest configuration | 1200 of 1800 |}}
+
+test critical_garbled_build {a build time that is no number fails} -body {
+    budget::critical 400 x7 [list $config]
+} -returnCodes error -match glob -result {build time is not*}
+
+test critical_reversed_build {a build that ends before it starts fails} -body {
+    budget::critical 700 400 [list $config]
+} -returnCodes error -match glob -result {the build ends before it starts}
+
 cleanupTests

@@ -1,5 +1,5 @@
 # ============================================================================
-# integrator_png.py  Picture of a drawn integrator layout
+# layout_png.py  Picture of a drawn layout
 # ============================================================================
 
 import os
@@ -22,7 +22,8 @@ LAYERS = [
     (72, 20, 0x90A4AE, "met5"),
 ]
 
-# Both integrators are drawn at one scale, so their pictures compare.
+# The integrators and the column are drawn at one scale, so their pictures
+# compare.
 PIXELS_PER_UM = 7
 MARGIN_UM = 2
 
@@ -62,5 +63,5 @@ def main(gds, png):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: integrator_png.py LAYOUT.gds OUT.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png")
     main(sys.argv[1], sys.argv[2])
