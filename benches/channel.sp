@@ -147,8 +147,9 @@ end
 * ----------------------------------------------------------------------------
 * Phases
 * ----------------------------------------------------------------------------
-* CLK to PH1 and the four non-overlap gaps on the column's phase lines, at
-* half the supply, in the first row's cycle 20
+* CLK to PH1 and the non-overlap gaps on the column's phase lines, at half
+* the supply, in the first row's cycle 20. PH1D falling to PH2 rising, and
+* PH2D to PH1, are the shortest.
 let half    = vdd_cs / 2
 let cycle20 = (first_cs + 20) * tclk_cs - 2n
 meas tran clk_rise  when v(CLK)=$&half rise=1 td=$&cycle20
@@ -167,9 +168,17 @@ let gap_12   = 1e9 * (ph2_rise - ph1_fall)
 let gap_21   = 1e9 * (ph1_next - ph2_fall)
 let gap_12d  = 1e9 * (ph2d_rise - ph1d_fall)
 let gap_21d  = 1e9 * (ph1d_next - ph2d_fall)
+let gap_d2  = 1e9 * (ph2_rise - ph1d_fall)
+let gap_d1  = 1e9 * (ph1_next - ph2d_fall)
 let gap_least = gap_12
 if gap_21 < gap_least
   let gap_least = gap_21
+end
+if gap_d2 < gap_least
+  let gap_least = gap_d2
+end
+if gap_d1 < gap_least
+  let gap_least = gap_d1
 end
 if gap_12d < gap_least
   let gap_least = gap_12d
@@ -182,6 +191,8 @@ echo "gap_ph1_ph2_ns = $&gap_12"
 echo "gap_ph2_ph1_ns = $&gap_21"
 echo "gap_ph1d_ph2d_ns = $&gap_12d"
 echo "gap_ph2d_ph1d_ns = $&gap_21d"
+echo "gap_ph1d_ph2_ns = $&gap_d2"
+echo "gap_ph2d_ph1_ns = $&gap_d1"
 echo "gap_min_ns = $&gap_least"
 
 * raw stream of the fourth row against the decisions, counted in cycles

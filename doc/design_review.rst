@@ -333,6 +333,74 @@ project now.
        there with the 18-bit A3). The 12-bit mode and its widened
        decimator are planned.
      - Partly built
+   * - R27
+     - The decimator updated A1, A2 and A3 on the falling CLK edge, 2 to
+       6 ns before PH1 and PH1D fall, the instants at which Cs1, Cd2 and
+       Cs2 sample, on the one supply that the analog column used. The
+       routed logic draws about 3.4 pC a cycle, and its activity differs
+       between the two conversions, so CDS does not remove it.
+     - Serious
+     - The channel has its own analog supply (VDDA, VSSA) and the logic
+       its own (VDDD, VSSD), through the netlists, benches and the power
+       command, whose row adds both. The accumulators and BITOUT are
+       clocked by PH2 from the clock generator, which rises only after
+       PH1D has fallen. The flow times PH2 as a second clock half a
+       period after CLK with the clock generator's delay as source
+       latency. A substrate tap and an n-well ring along the logic's edge
+       of the column separate the two.
+     - Project row decimator_clock_margin (PH1D falling to the earliest
+       leaf of the routed PH2 tree, at least 1 ns at ss and ff), the FORCE
+       rows again with the new clocking, and the logic testbench's known
+       answers unchanged. The logic's supply current on the rails of three
+       columns belongs to the three-column bench.
+     - Partly built
+   * - R28
+     - VREFH, VREFL, VCMI and VCMO crossed the pitch on 0.35 to 0.4 um of
+       metal 3, about 2.4 kOhm along a row of 1,000 columns, and a row's
+       reference current follows the image (banding).
+     - Serious
+     - The channel run prints the charge that each reference delivers a
+       cycle at each input level. The column draws every reference and
+       supply as metal-5 straps across the pitch, 1.6 to 3.4 um wide, and
+       a note computes the sag along rows of 1,000 and 2,000 columns and
+       the tap spacing that keeps the gain error within 0.5 LSB.
+     - The channel bench's q_*_fc_row* figures, and `make strap-drop`
+       (doc/strap_drop.tcl, with unit tests) on the built straps and the
+       CI run's charges, tabled in the datasheet, section 8.
+     - Built
+   * - R29
+     - .ci/run ran its configurations one after another, and the
+       assembled column's own conversion would add a run of over 600 s.
+     - Serious
+     - The configurations start together after the build, each on its
+       share of the 8 cores. `make ci-budget` prints the core-seconds of
+       every run and the wall-time critical path, build and unit tests
+       and then the longest configuration, against 1,800 s.
+     - The README's budget tables from the final CI run's folders.
+     - Built
+   * - R30
+     - At reltol 1e-3, solver error alone moves A3 by about 0.16 LSB, a
+       third of the 0.5 LSB crosstalk limit.
+     - Serious
+     - The crosstalk bench runs at reltol 1e-4 with a null case beside
+       the row.
+     - The three-column bench.
+     - Planned
+   * - R31
+     - The clock generator was loaded for a 150 um column (30 fF a phase
+       line) while the assembled column is about 350 um, and CLK to PH1
+       read 5.88 ns at ss against the 6.5 ns of the d budget.
+     - Margin
+     - The final drivers were doubled and the gap inverters shortened to
+       L = 1.2 um. CLK to PH1 and the four non-overlap gaps are measured
+       in every channel run on the assembled column's extraction, where
+       capacitance-only extraction makes each phase line one node. The
+       clock generator's own bench drives distributed lines of 90 fF and
+       the drawn metal-2 resistance and prints both ends.
+     - Project rows clk_to_ph1 (at most 6.5 ns at ss) and phase_gap (at
+       least 1 ns, every corner) on the channel bench; clockgen.toml's
+       clk_to_ph1 and gap_min at both ends of the lines.
+     - Built
 
 Finding R8 comes from a second reading of the plan, after the first cut of
 the channel existed. Findings R9 to R12 come from a review of the first
@@ -344,7 +412,9 @@ planted faults run against them. Findings R17 to R21 come from a review of
 the drawn integrator1, the model and the flow, which ran one clock
 generator and comparator deck at ss, 1.60 V, -20 C. Findings R22 to R26
 come from a review of the plan for the drawn column, two columns and the
-modes, worked by arithmetic without simulation.
+modes, worked by arithmetic without simulation. Findings R27 to R31 come
+from a review of the drawn integrators, their merged extraction, the
+changed benches and the plan for the whole column and the CI budget.
 
 2. Departures from the plan
 ---------------------------
@@ -383,3 +453,38 @@ The as-built design departs from the plan where listed below.
      - A3 += s (2 (A2 + A1) + 5 (A1 + b))
      - the same sum, with both candidates for b = 0 and b = 1 formed ahead
        of d (R17)
+   * - Decimator clock
+     - PH2 from the clock generator or an equal delay of CLK
+     - PH2 itself, a pin of the column toward the logic, so the
+       accumulators can never move ahead of PH1D at any corner (R27)
+   * - Phase complements
+     - the phases and their complements run down the column
+     - the four phases only; every switch's driver makes its own
+       complement, so PH1B, PH1DB, PH2B and PH2DB stay inside the clock
+       generator (layout/column.tcl)
+   * - Clock generator
+     - drivers sized for the phase lines as drawn
+     - final drivers doubled and gap inverters shortened from L = 1.5 to
+       1.2 um, since the long-L chains set most of CLK to PH1 (clock
+       generator note, section 3)
+   * - Bias resistor
+     - one res_high_po of 30 um
+     - three segments of 10 um in series, folded into the 13.5 um cell
+       (bias layout note)
+   * - Column stack
+     - blocks abutted in signal order
+     - in that order, with a 4.0 um guard band at the logic's edge and a
+       3.0 um spacer under integrator2, where VDDA joins integrator2's
+       rail and IB1 leaves its track for a metal-4 lane at the right
+       margin; the column is 20.0 by 352.7 um
+   * - Straps
+     - one strap a line across the pitch
+     - VREFH, VREFL and VCMO have a strap over OTA1 and one at the top,
+       and VSSA one under the lower blocks and two over OTA1, because
+       integrator1's array leaves no vertical path between them; the
+       pieces are joined by the row's straps, which signoff's LVS takes as
+       joined ports
+   * - Column sign-off
+     - the column extracted in every channel run
+     - channel.toml simulates the column's extraction with parallel
+       fingers merged, column.toml the extraction as signoff writes it

@@ -38,12 +38,14 @@ not used.
 
 ## 2. Devices
 
-Every size of the schematic is kept except the four final drivers, which
-were doubled for the 450 um phase lines of the column. Each is now four
-fingers, 1.5 um PMOS and 0.75 um NMOS, in xschem/clockgen.sch as W = 6 and
-W = 3 with nf = 4. On the schematic the larger drivers take 0.27 ns off
-CLK to PH1 at ss. The gap inverters (L = 1.5 um) and the delay inverters
-(L = 1 um) set most of that delay, and the drivers about 0.6 ns of it.
+Two sizes of the schematic were changed for the drawn cell. The four final
+drivers were doubled for the 450 um phase lines of the column. Each is now
+four fingers, 1.5 um PMOS and 0.75 um NMOS, in xschem/clockgen.sch as W = 6
+and W = 3 with nf = 4. On the schematic the larger drivers take 0.27 ns off
+CLK to PH1 at ss. The gap inverters were shortened from L = 1.5 um to
+L = 1.2 um (section 7.3), because the gap inverters and the delay
+inverters (L = 1 um) set most of that delay, and the drivers only about
+0.6 ns of it.
 
 The two phase rows are drawn alike, so both phases see the same wiring.
 Their nodes agree within 7 % (section 4), and the gaps of the two phases
@@ -84,12 +86,13 @@ phases).
 | DELAY_A           | 1.38         | 1.30         | L = 1 um, W = 0.42 um            |
 | DELAY_B           | 0.85         | 0.81         | L = 1 um, W = 0.42 um            |
 | PHD_PRE           | 2.17         | 2.11         | minimum inverter, four gates     |
-| GAP_A             | 1.59         | 1.69         | L = 1.5 um, W = 0.42 um          |
-| GAP_B             | 1.42         | 1.49         | L = 1.5 um, W = 0.42 um          |
+| GAP_A             | 1.59         | 1.69         | L = 1.5 um, W = 0.42 um, as first drawn |
+| GAP_B             | 1.42         | 1.49         | L = 1.5 um, W = 0.42 um, as first drawn |
 
 The long inverters drive little more than the next long gate, so a
-femtofarad on their outputs is a large share of their load. CLK to PH1 at
-ss is 6.19 ns on the schematic and 7.45 ns extracted.
+femtofarad on their outputs is a large share of their load. With the gap
+inverters at L = 1.5 um, CLK to PH1 at ss was 6.19 ns on the schematic and
+7.45 ns extracted.
 
 ## 5. Bench
 
@@ -109,32 +112,29 @@ the least of all twelve.
 ## 6. Results
 
 The figures below come from one whole `signoff run signoff/clockgen.toml
--j 2` on this layout (41 s wall).
+-j 2` on this layout with the gap inverters at L = 1.2 um, which ended
+SIGNOFF PASS.
 
 | Check                                        | Result                                  |
 |----------------------------------------------|-----------------------------------------|
 | DRC, kit KLayout deck and Magic's full rules | 0 errors                                |
 | LVS against build/lvs/clockgen.spice         | match, 76 extracted devices             |
-| Mirrored copies abutted at both sides        | 0 errors in the kit KLayout deck        |
-| clk_to_ph1, at most 6.5 ns at ss             | 7.449 ns, missed                        |
-| gap_min, at least 1 ns                       | 4.210 / 2.662 / 2.010 ns (ss / tt / ff) |
-| Verdict                                      | SIGNOFF FAIL on clk_to_ph1              |
+| Mirrored copies abutted at both sides        | 0 errors in the kit KLayout deck (run with L = 1.5 um) |
+| clk_to_ph1, at most 6.5 ns at ss             | 6.275 ns                                |
+| gap_min, at least 1 ns                       | 3.050 / 1.931 / 1.452 ns (ss / tt / ff) |
 
 The abutment check ran the kit's KLayout deck (FEOL, BEOL and off-grid
 rules, one thread) on a scratch GDS holding the cell between two mirrored
-copies. The remaining figures of the same run are listed below.
+copies, before the gap inverters were shortened. The mirrored column of
+the column layout note repeats it on the final cell. The remaining figures
+of the same run are listed below.
 
 | Figure                    | tt    | ss    | ff    |
 |---------------------------|-------|-------|-------|
-| CLK to PH1, near end (ns) | 4.711 | 7.422 | 3.540 |
-| CLK to PH1, far end (ns)  | 4.736 | 7.449 | 3.561 |
-| PH1 to PH2, far end (ns)  | 4.108 | 6.484 | 3.094 |
-| PH1D to PH2D, far end (ns)| 3.856 | 6.079 | 2.928 |
-| PH1D to PH2, far end (ns) | 2.662 | 4.210 | 2.010 |
-| Power (uW)                | 23.9  | 18.2  | 32.4  |
-
-With the 30 fF estimates of benches/clockgen.sp, the schematic with the
-new drivers reads 13.4 uW at tt and 5.92 ns from CLK to PH1 at ss.
+| CLK to PH1, near end (ns) | 3.972 | 6.248 | 2.976 |
+| CLK to PH1, far end (ns)  | 3.996 | 6.275 | 2.998 |
+| PH1D to PH2, far end (ns) | 1.931 | 3.050 | 1.452 |
+| Power (uW)                | 23.7  | 18.1  | 32.0  |
 
 ## 7. Design failures
 
@@ -155,9 +155,9 @@ below the row's n-well, at the first and last device of a row. Against a
 mirrored copy the two notches were 0.27 um apart (nwell.2a). The row's
 n-well was lowered by 0.1 um to cover them.
 
-### 7.3 CLK to PH1 at ss, open
+### 7.3 CLK to PH1 at ss
 
-CLK to PH1 misses 6.5 ns at ss by 0.95 ns. The path runs through both
+CLK to PH1 first missed 6.5 ns at ss by 0.95 ns. The path runs through both
 long-L chains of phase 2 and the gap chain of phase 1, whose weak outputs
 carry 1 to 2 fF of wiring each (section 4). Larger drivers cannot recover
 it, since the drivers take about 0.6 ns of the path. The fix is in the gap
@@ -170,3 +170,6 @@ and the gap at ff keeps margin over its 1 ns budget with L = 1.2 um.
 | 1.5 um, drawn  | 7.45                  | 2.01               | 2.66               |
 | 1.2 um         | 6.31                  | 1.46               | 1.95               |
 | 1.0 um         | 5.69                  | 1.16               |                    |
+
+L = 1.2 um was taken in the schematic and the layout. The drawn cell reads
+6.275 ns at ss and 1.452 ns of gap at ff (section 6).
