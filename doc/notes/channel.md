@@ -130,3 +130,16 @@ The channel and model-row decks run at ngspice's default reltol of 1e-3.
 The coefficients bench erred by up to 1 mV a step at that tolerance
 (crossings note, section 3.6) and now runs at 1e-4. What the default
 tolerance does to the A3 values of a channel run was not measured.
+
+### 3.4 The whole column extracted
+
+Since the column is drawn, every channel run simulates the assembled
+column's extraction with parallel fingers merged (371 MOSFETs merged into
+241, 1,282 wiring capacitors). One `signoff sim` at tt, with six ngspice
+runs sharing the machine, took 721.9 s at 10 MHz and 644.3 s at 20 MHz. At
+ss the 20 MHz run took 657.7 s and the 10 MHz run over 710 s.
+
+The same ss runs with `.options klu` took 597.6 s and 544.6 s, about 17 %
+less, and read the same errors within 0.07 % FS and A3 values within 8
+counts (0.13 LSB) of the default solver. KLU is set in the channel rig,
+which only transient decks include, because KLU breaks `.noise`.
