@@ -4,9 +4,9 @@
 
 .include spice/channel.spice
 
-* KLU takes a channel run at ss from over 710 s to 598 s with the whole
-* column extracted, and moves A3 by at most 8 counts (channel note,
-* section 3.4). The decks that include this rig run transients only.
+* KLU takes a channel run at ss from 739 s to 598 s with the whole column
+* extracted, and moves A3 by at most 8 counts (channel note, section 3.4).
+* The decks that include this rig run transients only.
 .options klu
 
 * ----------------------------------------------------------------------------

@@ -13,21 +13,13 @@
 # at both ends with the same current i from each column sags by
 # i r N^2 / 8 in the middle.
 
+source [file join [file dirname [info script]] .. benches deck.tcl]
+
 namespace eval strap {
     variable clock_hz    10e6
     variable span_v      1.0     ;# VREFH - VREFL
     variable full_codes  956     ;# codes of the 0.70 V pixel swing
     variable limit_lsb   0.5
-}
-
-proc strap::read_text {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Typical sheet resistance of each metal in ohms per square, from the first
@@ -130,9 +122,9 @@ proc strap::tap_spacing {amps_high ohms_high amps_low ohms_low} {
 # ----------------------------------------------------------------------------
 proc strap::main {straps_path log_path tech_path} {
     variable clock_hz
-    set sheets [sheet_resistance [read_text $tech_path]]
-    set ohms [column_ohms [read_text $straps_path] $sheets]
-    set charges [charges [read_text $log_path]]
+    set sheets [sheet_resistance [deck::read_text $tech_path]]
+    set ohms [column_ohms [deck::read_text $straps_path] $sheets]
+    set charges [charges [deck::read_text $log_path]]
 
     puts "| Line  | Straps a column (mOhm) | Charge a cycle (fC) | Current a column (uA) | Sag, 1,000 columns (mV) | Sag, 2,000 columns (mV) |"
     puts "|-------|------------------------|---------------------|-----------------------|-------------------------|-------------------------|"

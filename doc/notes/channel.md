@@ -137,9 +137,10 @@ Since the column is drawn, every channel run simulates the assembled
 column's extraction with parallel fingers merged (371 MOSFETs merged into
 241, 1,282 wiring capacitors). One `signoff sim` at tt, with six ngspice
 runs sharing the machine, took 721.9 s at 10 MHz and 644.3 s at 20 MHz. At
-ss the 20 MHz run took 657.7 s and the 10 MHz run over 710 s.
+ss the 10 MHz run took 739.4 s and the 20 MHz run 657.7 s.
 
-The same ss runs with `.options klu` took 597.6 s and 544.6 s, about 17 %
-less, and read the same errors within 0.07 % FS and A3 values within 8
-counts (0.13 LSB) of the default solver. KLU is set in the channel rig,
+The same ss runs with `.options klu` took 597.6 s and 544.6 s, 19 % and
+17 % less. At 10 MHz they read the same four A3 values, and at 20 MHz A3
+values within 8 counts (0.13 LSB) and errors within 0.05 % FS of the
+default solver. KLU is set in the channel rig,
 which only transient decks include, because KLU breaks `.noise`.
