@@ -39,14 +39,15 @@ The channel contains the blocks below.
 
 .. code-block:: text
 
+                     VDDA, VSSA (analog column, 20.0 x 352.7 um)                              VDDD, VSSD (logic)
     COL  --+                      VREFH VREFL             VCMO
-    TBUS --+-- input_mux --[Cs1]--+--[ota/Ci1]-- v1 --[Cs2, Cd2]--[ota/Ci2]-- v2 --> comparator --> d
-              (TEST)              |               integrator2                        (StrongARM, SR)  |
-                          VCMI 0.35 V   integrator1                                                   |
-    CLK --------> clockgen --> ph1 ph1d ph2 ph2d to every switch                                      |
-    IBIAS 10 uA --> bias (cascode mirrors) --> both OTAs                                              |
-    START TEST BITS RESET_N --> column_ctrl --> rst, rst_n, force, tsel     decimator <---------------+
-                                                                           --> CODE[9:0] VALID BITOUT
+    TBUS --+-- input_mux --[Cs1]--+--[ota/Ci1]-- v1 --[Cs2, Cd2]--[ota/Ci2]-- v2 --> comparator --> d ---> decimator
+              (TEST)              |               integrator2                        (StrongARM, SR)         ^  ^
+                          VCMI 0.35 V   integrator1                                                          |  |
+    CLK --------> clockgen --> ph1 ph1d ph2 ph2d to every switch, PH2 to the decimator -----------------------+  |
+    IBIAS 10 uA --> bias (cascode mirrors) --> both OTAs                                                        |
+    START TEST BITS RESET_N --> column_ctrl --> rst, rst_n, force, tsel -----------------------------------------+
+                                                                            decimator --> CODE[9:0] VALID BITOUT
 
 The capacitors of each integrator come from one MIM unit, listed in the
 following table.
@@ -82,10 +83,14 @@ outside the column and are not counted in its power.
      - Type
      - Level
      - Function
-   * - VDD, VSS
+   * - VDDA, VSSA
      - supply
      - 1.60 to 1.98 V
-     - one supply for analog and logic
+     - analog column
+   * - VDDD, VSSD
+     - supply
+     - 1.60 to 1.98 V
+     - logic, on rails of its own
    * - COL
      - analog in
      - 0.40 to 1.10 V
@@ -169,23 +174,25 @@ samples START high, as the following table shows.
      - CODE loaded, VALID high
 
 START may come again from cycle 143 on. An earlier START restarts the row,
-and the aborted row gives no VALID. The comparator decides on the rising CLK
-edge, and the decimator takes d on the falling edge.
+and the aborted row gives no VALID. The comparator decides as PH1 rises
+after the rising CLK edge. The decimator takes d and updates its
+accumulators as PH2 rises, which the clock generator holds until PH1D has
+fallen, so the logic's supply current never lands on a sampling edge.
 
 4. Electrical characteristics
 -----------------------------
 
-The figures below come from `.ci/run` in a fresh clone on 2026-12-22 at
-commit 9107581 (`signoff run signoff/channel.toml`), at the corners tt (1.80 V, 27 C),
-ss (1.60 V, -20 C, resistors and capacitors high) and ff (1.98 V, 85 C, low).
-Minimum and maximum are taken over the corners or the mismatch samples that
-the condition names, and typical is tt. The source says what was simulated:
-"extracted" is both integrators from their layouts with the other cells
-as schematics with estimated wire loads, "schematic" has every cell as a
-schematic, "model" is the real-number model with parameters from the block
-benches at that corner, and "routed" is the logic after the OpenROAD flow.
-The conversion rows are measured with the logic running in Icarus beside
-the transistors.
+The figures below come from `.ci/run` in a fresh clone with an empty HOME
+on 2026-12-23 at commit ea6821c (`signoff run signoff/channel.toml`), at
+the corners tt (1.80 V, 27 C), ss (1.60 V, -20 C, resistors and capacitors
+high) and ff (1.98 V, 85 C, low). Minimum and maximum are taken over the
+corners or the mismatch samples that the condition names, and typical is
+tt. The source says what was simulated: "extracted" is the drawn blocks
+from their layouts, in the channel runs the whole column with its wiring,
+"schematic" is the OTA alone from its schematic, "model" is the
+real-number model with parameters from the block benches at that corner,
+and "routed" is the logic after the OpenROAD flow. The conversion rows are
+measured with the logic running in Icarus beside the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -221,30 +228,30 @@ the transistors.
      - design
    * - Conversion error
      - 0, 0.35, 0.65 V and a TBUS row
-     - 0.60
-     - 0.75
-     - 0.78
+     - 0.64
+     - 0.80
+     - 0.80
      - % FS
      - extracted
    * - Conversion error, 1.60 V
      - ff, 85 C
      -
-     - 0.86
+     - 0.83
      -
      - % FS
      - extracted
    * - Conversion error, 20 MHz
      - tt, ss, ff
-     - 0.73
+     - 0.79
      - 0.99
-     - 1.02
+     - 1.08
      - % FS
      - extracted
    * - Zero reading
      - reset equal to signal
      - 0
-     - 0
-     - 0
+     - 0.16
+     - 0.16
      - LSB
      - extracted
    * - Zero reading, mismatch
@@ -256,37 +263,37 @@ the transistors.
      - extracted
    * - Model agreement, code 512
      - 0.375 V row
-     - 0.36
-     - 1.59
-     - 1.59
+     - 0.64
+     - 1.20
+     - 1.20
      - LSB
      - model, extracted
    * - INL
      - ss parameters, 512 inputs
      -
-     - 0.48
+     - 0.49
      -
      - LSB
      - model
    * - Loop coefficient c
      - integrator steps
-     - 2.509
-     - 2.516
-     - 2.520
+     - 2.510
+     - 2.517
+     - 2.522
      -
      - extracted
    * - OTA DC gain, 0.40 to 1.30 V
      - ss, 30 samples
      - 64.07
      -
-     - 64.31
+     - 64.29
      - dB
      - schematic
    * - OTA DC gain, 0.50 to 1.20 V
      - tt, ss, ff, 30 samples each
-     - 65.32
+     - 65.35
      -
-     - 67.32
+     - 67.30
      - dB
      - schematic
    * - Phase margin, least of 6 loops
@@ -298,69 +305,87 @@ the transistors.
      - extracted
    * - Comparator decision, 1 mV
      - ss, 30 samples
-     - 1.33
+     - 1.99
      -
-     - 1.67
+     - 2.13
      - ns
-     - schematic
+     - extracted
    * - Input-referred noise
      - ss, 85 C, estimate
      -
      - 208.6
      -
      - uV rms
-     - schematic
-   * - Column power
+     - extracted
+   * - Column power, VDDA and VDDD
      - tt, synthesised logic
      -
-     - 205.6
+     - 207.1
      -
      - uW
      - extracted
    * - Logic power
      - tt, 10 MHz, one row
      -
-     - 61.45
+     - 60.64
      -
      - uW
      - routed
    * - Logic slack, 5 % derate
      - 20 MHz, slow, cold slow and fast
-     - 0.166
+     - 0.066
      -
-     - 0.272
+     - 0.278
      - ns
      - routed
    * - CLK to PH1
-     - ss
-     -
-     - 5.88
-     -
+     - column's phase line
+     - 2.90
+     - 3.86
+     - 6.05
      - ns
-     - schematic
+     - extracted
+   * - Non-overlap gap, least
+     - column's phase lines
+     - 1.42
+     - 1.90
+     - 2.98
+     - ns
+     - extracted
+   * - PH1D falling to the decimator's clock
+     - ss, ff, routed PH2 tree
+     - 1.69
+     -
+     - 3.58
+     - ns
+     - extracted
    * - FORCE after PH1 falls
      - ss, ff
-     - 0.310
+     - 0.334
      -
-     - 0.748
+     - 0.710
      - ns
      - extracted
    * - Held levels of v1, v2
      - tt, ss, ff
-     - 0.593
+     - 0.581
      -
-     - 1.157
+     - 1.159
      - V
      - extracted
 
 The noise figure is an estimate from .noise at the transfer states of the
 extracted integrators, kT/C of every sampling capacitor and the kT/C that
 each reset leaves on Ci1 and Ci2, because ngspice has no periodic noise
-analysis. The column power counts the analog at 152.77 uW and the logic at
-52.82 uW from its synthesised netlist. With the routed logic the column
-draws 214.2 uW. The logic power of the routed netlist comes from one run of
-`make flow logic-power-routed` on the tree of this change (logic note,
-section 2.10), not from the CI run.
+analysis. The column power counts VDDA at 154.12 uW and the logic on VDDD
+at 53.02 uW from its synthesised netlist. The routed logic reads 60.64 uW in one run of `make flow
+logic-power-routed` on the sources of this commit, not in the CI run, and
+with it the column draws 214.8 uW. CLK to PH1 and the
+gaps are read at the clock generator's end of the column's phase lines,
+which capacitance-only extraction makes one node each. The clock
+generator's own bench (clockgen.toml) drives distributed lines of 90 fF
+and the drawn metal-2 resistance, and reads CLK to PH1 6.248 ns at the
+near end and 6.275 ns at the far end at ss.
 
 5. Linearity and the model
 --------------------------
@@ -454,42 +479,231 @@ START only.
 7. Layout
 ---------
 
-Both integrators are drawn at the column pitch of 20.0 um, each by one
-Magic Tcl script from the kit's device generators, and place the same OTA
-cell (20.0 um by 60.0 um) at their bottom. integrator1 is 146.3 um tall with
-the input multiplexer as its top row, and integrator2 149.4 um, against
-budgets of 175 and 180 um. Their dimensions and matching are listed below.
+Every analog block is drawn at the column pitch of 20.0 um, each by one
+Magic Tcl script from the kit's device generators, and layout/column.tcl
+stacks them into the column cell, 20.0 um by 352.7 um (7,053 um2). The
+cell abuts a mirrored copy at either side, so two pixel pitches of 10 um
+hold one column. The blocks are listed below from the logic's edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 16 18 16 50
 
-   * - Cell
+   * - Block
      - Size
-     - Arrays and matching
-   * - integrator1
-     - 20.0 x 146.3 um
-     - 3 by 6 units of 40 fF: Cs1 in the centre column, Ci1 around it,
-       dummy rows above and below; a metal-5 strap on Cs1 matches the
-       routing of Ci1's summing node
+     - Budget
+     - Matching and content
+   * - guard band
+     - 20.0 x 4.0 um
+     -
+     - substrate tap on VSSA and n-well ring on VDDA along the logic's edge
+   * - bias
+     - 20.0 x 13.5 um
+     - 20 um
+     - mirror units and cascodes on shared diffusion in two cross-quads,
+       end dummies; the 30 um resistor in three folded segments
+   * - clockgen
+     - 20.0 x 16.8 um
+     - 20 um
+     - three rows between shared rails; both phase rows drawn alike
+   * - comparator
+     - 20.0 x 19.6 um
+     - 25 um
+     - input pair and latch mirrored about the column axis, end dummies,
+       sensitive nodes between x 6.2 and 13.8 um
    * - integrator2
      - 20.0 x 149.4 um
+     - 180 um
      - 3 by 7 units of 25 fF: Cs2 and Cd2 in the centre column, Ci2 in the
        outer columns, common centroid with dummy rows above and below
+   * - integrator1
+     - 20.0 x 146.4 um
+     - 175 um
+     - 3 by 6 units of 40 fF: Cs1 in the centre column, Ci1 around it,
+       dummy rows above and below; a metal-5 strap on Cs1 matches the
+       routing of Ci1's summing node; the input multiplexer as its top row
    * - OTA
      - 20.0 x 60.0 um
+     -
      - PMOS mirror in nine rows on shared diffusion, input pair in two
        interdigitated rows with end dummies, NMOS mirror between dummies
 
-The control lines (PH1, PH1D, PH2, PH2D, TSEL on the left, D, DB, RST, RSTB
-on the right) run down both cells on metal 2 at the same x, so stacked
-blocks join by abutment. The references and supplies cross the full width.
-DRC (KLayout and Magic) is clean, LVS matches, and both cells are DRC clean
-with mirrored copies abutted at either side. Every deck that holds an
-integrator simulates its extracted netlist (capacitance only).
+The phases, D, DB, RST, RSTB, TSEL, FORCE and the bias lines run down the
+column on metal 2 at fixed x, so the blocks join by abutment. References
+and supplies cross the pitch as metal-5 straps, 1.6 to 3.4 um wide, whose
+pieces the straps of a row join (column layout note, section 3). DRC
+(KLayout and Magic) is clean for every block and the column, LVS matches,
+and every block and the column are DRC clean with mirrored copies abutted
+at either side. The pins of the column are listed below. The LEF abstract
+(build/layout/channel.lef) carries them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 62
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position (um)
+   * - COL
+     - top
+     - met2
+     - x 2.65 to 3.01
+   * - TBUS
+     - top
+     - met2
+     - x 15.65 to 16.01
+   * - IBIAS
+     - bottom
+     - met2
+     - x 9.87 to 10.13
+   * - PH2
+     - bottom
+     - met2
+     - x 1.25 to 1.45, the decimator's clock
+   * - TSEL, CLK
+     - bottom
+     - met2
+     - x 2.25 to 2.45, x 2.75 to 2.95
+   * - FORCE, RSTB, RST
+     - bottom
+     - met2
+     - x 17.55 to 17.75, 18.05 to 18.25, 18.55 to 18.75
+   * - D
+     - bottom
+     - met2
+     - x 19.55 to 19.75
+   * - VSSA
+     - both sides
+     - met5
+     - straps at y 0.3 to 3.7, 231.9 to 233.7, 260.1 to 263.3
+   * - VDDA
+     - both sides
+     - met5
+     - straps at y 14.0 to 17.2, 227.1 to 230.3
+   * - VCMO
+     - both sides
+     - met5
+     - straps at y 47.9 to 51.1, 207.9 to 211.1, 344.3 to 345.9
+   * - VREFL
+     - both sides
+     - met5
+     - straps at y 212.7 to 215.9, 337.9 to 339.5
+   * - VREFH
+     - both sides
+     - met5
+     - straps at y 217.5 to 220.7, 341.1 to 342.7
+   * - VCMI
+     - both sides
+     - met5
+     - straps at y 222.3 to 225.5, 347.5 to 349.1
+
+.. image:: column_layout.png
+   :alt: column layout
 
 .. image:: integrator1_layout.png
    :alt: integrator1 layout
 
 .. image:: integrator2_layout.png
    :alt: integrator2 layout
+
+8. Reference lines along a row
+------------------------------
+
+Every column draws charge from VREFH and returns it to VREFL in each
+cycle, and the amount follows the pixel level. The channel bench prints
+the charge that each reference delivers a cycle over the signal conversion
+of each row, listed below at tt from the CI run at commit ea6821c. The
+reset conversion of every row holds COL at 1.10 V, like the 0 V row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Input (COL in the signal conversion)
+     - VREFH (fC)
+     - VREFL (fC)
+     - VCMI (fC)
+     - VCMO (fC)
+   * - 0.65 V (0.45 V)
+     - 157.6
+     - -156.3
+     - 2.8
+     - 24.8
+   * - 0 V (1.10 V)
+     - 141.5
+     - -140.8
+     - -1.5
+     - -29.1
+   * - 0.35 V (0.75 V)
+     - 244.6
+     - -240.1
+     - 0.9
+     - -0.1
+
+The straps of each line across the pitch add in parallel, 120.8 mOhm a
+column for VREFH, VREFL and VCMI and 72.5 mOhm for VCMO at the kit's
+typical metal-5 sheet resistance (29 mOhm a square). A row of N columns
+fed at both ends, each column drawing the current i, sags by i r N^2 / 8
+in the middle. The table below takes the largest charge of each line at
+10 MHz (`make strap-drop`, doc/strap_drop.tcl, on the CI run's tt and ff
+channel runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Line
+     - Corner
+     - Current a column (uA)
+     - Sag, 1,000 columns (mV)
+     - Sag, 2,000 columns (mV)
+     - Charge a cycle (fC)
+   * - VREFH
+     - tt
+     - 2.45
+     - 36.9
+     - 147.8
+     - 244.6
+   * - VREFL
+     - tt
+     - -2.40
+     - 36.3
+     - 145.1
+     - -240.1
+   * - VCMI
+     - tt
+     - 0.03
+     - 0.4
+     - 1.7
+     - 2.8
+   * - VCMO
+     - tt
+     - -0.29
+     - 2.6
+     - 10.6
+     - -29.1
+   * - VREFH
+     - ff
+     - 2.58
+     - 39.0
+     - 156.1
+     - 258.4
+   * - VREFL
+     - ff
+     - -2.57
+     - 38.8
+     - 155.0
+     - -256.6
+
+The sags of VREFH and VREFL both narrow the DAC span, so the column in the
+middle of a row of 1,000 converts with a gain error of 70 LSB at full scale
+against the columns at the ends (74 LSB at ff), and of 280 LSB in a row of
+2,000. Because the charge follows the image, this gain error is banding.
+The straps alone cannot hold it, so the top level must tap VREFH and VREFL
+from a low-impedance grid at least every 84 columns (82 at ff), which
+keeps the error within 0.5 LSB. VCMI and VCMO move the integrators'
+operating points, an offset that digital CDS removes to the extent that
+both conversions see the same sag. The resistance is computed from the
+drawn strap rectangles, which is what resistance extraction gives for a
+straight strap. Resistance extraction of the whole column was not run.

@@ -167,6 +167,23 @@ synthesised (48.65 uW before) and 61.45 uW on the routed netlist (56.72 uW
 before), from `make logic-power` and `make flow logic-power-routed`, one run
 each.
 
+### 2.11 Accumulators clocked on PH2
+
+The accumulators and BITOUT took d on the falling CLK edge, 2 to 6 ns
+before PH1 and PH1D fall, the instants at which the integrators sample.
+column_logic now has a ph2 input, and these registers update as PH2 rises
+from the column's clock generator, which holds PH2 low until PH1D has
+fallen. The SR latch holds d through ph2, so every known answer is
+unchanged. PH2 reaches the logic as a pin of the column and is a second
+clock of the flow, half a period after CLK, with the clock generator's
+delay from the CLK pin as source latency (8.0 ns at most, 1.5 ns at
+least). The routed PH2 tree is a clkbuf_4 root and four clkbuf_4 leaves.
+benches/force_release.sp drives it from the column's PH2 and reads PH1D
+falling to the earliest leaf at 3.58 ns at ss and 1.69 ns at ff in the CI
+run at commit ea6821c. One row at typical and 10 MHz reads 53.02 uW
+synthesised in that run and 60.64 uW on the routed netlist in one run of
+`make flow logic-power-routed` on the same sources.
+
 ## 3. Place and route
 
 column_logic is placed and routed by the stock OpenROAD-flow-scripts flow for
@@ -182,8 +199,11 @@ tree is built from clkbuf_2 and clkbuf_4 without dummy loads. The flow's
 ### 3.1 Constraints
 
 CLK is constrained at 20 MHz, the stretch clock, so the 10 MHz timing holds
-with it. Paths between rising- and falling-edge registers are timed as
-half-period paths and appear in the timing reports. Every port delay counts
+with it. PH2 is a second clock of the same period, rising half a period
+after CLK plus the clock generator's delay, given as its source latency.
+Paths between the rising-edge registers, the falling-edge register of
+force_d and the PH2 registers are timed as the fractions of a period that
+separate their edges, and appear in the timing reports. Every port delay counts
 from the rising edge at the CLK port, so the SDC need not be read again once
 the tree is built. The 5 % derate, early and late, is part of the SDC.
 
@@ -193,7 +213,7 @@ The port budgets are listed below.
 |---------------------------|------------------------|-----------|---------------------------------------|
 | start, test, bits         | 0.3 to 10              |           | row logic                             |
 | reset_n                   | 0.3 to 10              |           | row logic, recovery and removal timed |
-| d                         | 0.5 to 10              |           | comparator, taken on the falling edge |
+| d                         | 0.5 to 10              |           | comparator, taken as PH2 rises        |
 | rst, rst_n, force_d, tsel | 0 to 5                 | 10        | switch drivers of the column          |
 | code, valid, bitout, a3   | 0 to 10                | 20        | column readout                        |
 
@@ -211,13 +231,17 @@ SPEF is the flow's one extraction with nominal rules, used at every corner.
 The timing reports are timing_slow.log, timing_slow_cold.log and
 timing_fast.log in the run folder.
 
-The results of the configuration in flow/ are listed below (`make flow`,
-2026-12-22, the run that the power of section 2.10 was read from).
+The results of the configuration in flow/ are listed below, from the flow
+bench of the CI run at commit ea6821c (2026-12-23).
 
 | Figure                                   | Value                      |
 |------------------------------------------|----------------------------|
 | violations                               | 0                          |
-| slack_slow_ns (ss_100C_1v60)             | 0.272, hold (setup 9.671)  |
-| slack_slow_cold_ns (ss_n40C_1v60)        | 0.166, hold (setup 8.019)  |
-| slack_fast_ns (ff_n40C_1v95)             | 0.184, hold (setup 13.595) |
-| d_slack_slow_ns, d_slack_slow_cold_ns    | 12.409, 11.969             |
+| slack_slow_ns (ss_100C_1v60)             | 0.278, hold (setup 4.107)  |
+| slack_slow_cold_ns (ss_n40C_1v60)        | 0.066, hold (setup 3.809)  |
+| slack_fast_ns (ff_n40C_1v95)             | 0.200, hold (setup 5.643)  |
+| d_slack_slow_ns, d_slack_slow_cold_ns    | 13.275, 13.096             |
+
+The setup slack fell from 9.671 ns at ss_100C_1v60 with the accumulators on
+the falling CLK edge, because A3 now reaches the CODE register in the part
+of the period that follows PH2.
