@@ -349,9 +349,10 @@ project now.
        latency. A substrate tap and an n-well ring along the logic's edge
        of the column separate the two.
      - Project row decimator_clock_margin (PH1D falling to the earliest
-       leaf of the routed PH2 tree, at least 1 ns at ss and ff), the FORCE
-       rows again with the new clocking, and the logic testbench's known
-       answers unchanged. The logic's supply current on the rails of three
+       leaf of the routed PH2 tree, at least 1 ns at ss and ff: 3.58 and
+       1.69 ns in the CI run at commit ea6821c), the FORCE rows again with
+       the new clocking (0.710 and 0.334 ns), and the logic testbench's
+       known answers unchanged. The logic's supply current on the rails of three
        columns belongs to the three-column bench.
      - Partly built
    * - R28
@@ -366,7 +367,9 @@ project now.
        the tap spacing that keeps the gain error within 0.5 LSB.
      - The channel bench's q_*_fc_row* figures, and `make strap-drop`
        (doc/strap_drop.tcl, with unit tests) on the built straps and the
-       CI run's charges, tabled in the datasheet, section 8.
+       CI run's charges, tabled in the datasheet, section 8: up to 258 fC
+       a cycle from VREFH, 70 LSB of gain error in a row of 1,000, so the
+       top level must tap VREFH and VREFL every 84 columns.
      - Built
    * - R29
      - .ci/run ran its configurations one after another, and the
@@ -376,7 +379,9 @@ project now.
        share of the 8 cores. `make ci-budget` prints the core-seconds of
        every run and the wall-time critical path, build and unit tests
        and then the longest configuration, against 1,800 s.
-     - The README's budget tables from the final CI run's folders.
+     - The README's budget tables from the final CI run's folders:
+       11,968 core-seconds of 14,400 and a critical path of 1,727 s of
+       1,800 at commit ea6821c.
      - Built
    * - R30
      - At reltol 1e-3, solver error alone moves A3 by about 0.16 LSB, a
@@ -397,9 +402,10 @@ project now.
        capacitance-only extraction makes each phase line one node. The
        clock generator's own bench drives distributed lines of 90 fF and
        the drawn metal-2 resistance and prints both ends.
-     - Project rows clk_to_ph1 (at most 6.5 ns at ss) and phase_gap (at
-       least 1 ns, every corner) on the channel bench; clockgen.toml's
-       clk_to_ph1 and gap_min at both ends of the lines.
+     - Project rows clk_to_ph1 (at most 6.5 ns at ss, 6.05 ns) and
+       phase_gap (at least 1 ns at every corner, 1.42 ns at ff) on the
+       channel bench; clockgen.toml's clk_to_ph1 and gap_min at both ends
+       of the lines (6.275 ns and 1.452 ns).
      - Built
 
 Finding R8 comes from a second reading of the plan, after the first cut of

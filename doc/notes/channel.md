@@ -144,3 +144,10 @@ The same ss runs with `.options klu` took 597.6 s and 544.6 s, 19 % and
 values within 8 counts (0.13 LSB) and errors within 0.05 % FS of the
 default solver. KLU is set in the channel rig,
 which only transient decks include, because KLU breaks `.noise`.
+
+With KLU the operating point of the channel and mismatch decks no longer
+converges by gmin or source stepping, and ngspice finds it by its
+transient fallback, which signoff notes in every run. The first row starts
+eight cycles after RESET_N, and the comparator is preset by FORCE and the
+integrators by RST before any conversion, so no latch state from the
+operating point reaches a code.
