@@ -168,11 +168,12 @@ plots:
 # Reference drop along a row
 # ----------------------------------------------------------------------------
 
-# Charge from the channel run at tt of the last whole sign-off, straps from
-# the built column
+# Charge and supply current from the channel run and the power command at tt
+# of the last whole sign-off, straps from the built column
 strap-drop:
 	tclsh doc/strap_drop.tcl $(BUILD)/layout/channel_straps.txt \
-	  $(BUILD)/signoff/channel/spec/channel/tt/run.log $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+	  $(BUILD)/signoff/channel/spec/channel/tt/run.log $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
+	  $(BUILD)/signoff/channel/spec/power/tt/command.log
 
 # ----------------------------------------------------------------------------
 # CI budget

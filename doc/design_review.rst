@@ -362,9 +362,10 @@ project now.
      - Serious
      - The channel run prints the charge that each reference delivers a
        cycle at each input level. The column draws every reference and
-       supply as metal-5 straps across the pitch, 1.6 to 3.4 um wide, and
-       a note computes the sag along rows of 1,000 and 2,000 columns and
-       the tap spacing that keeps the gain error within 0.5 LSB.
+       supply as metal-5 straps across the pitch, filling the free metal
+       5 (1.6 to 22.5 um wide), and a note computes the sag along rows of
+       1,000 and 2,000 columns and the tap spacing that keeps the gain
+       error within 0.5 LSB.
      - The channel bench's q_*_fc_row* figures, and `make strap-drop`
        (doc/strap_drop.tcl, with unit tests) on the built straps and the
        CI run's charges, tabled in the datasheet, section 8: up to 258 fC
@@ -489,7 +490,8 @@ The as-built design departs from the plan where listed below.
        and VSSA one under the lower blocks and two over OTA1, because
        integrator1's array leaves no vertical path between them; the
        pieces are joined by the row's straps, which signoff's LVS takes as
-       joined ports
+       joined ports. VREFH and VREFL still need taps from the top level
+       (datasheet, section 8)
    * - Column sign-off
      - the column extracted in every channel run
      - channel.toml simulates the column's extraction with parallel

@@ -3,12 +3,13 @@
 # strap_drop.tcl  Reference drop along a row of drawn columns
 # ============================================================================
 #
-# Usage: tclsh doc/strap_drop.tcl STRAPS RUNLOG TECHFILE
+# Usage: tclsh doc/strap_drop.tcl STRAPS RUNLOG TECHFILE POWERLOG
 #
 # STRAPS is the strap listing that layout/column.tcl writes beside the
 # column's GDS, RUNLOG a channel run's log with its q_<net>_fc_row<N>
-# lines, and TECHFILE the kit's Magic technology file, whose typical metal
-# sheet resistances are read. Every strap of a net runs the whole row, so a
+# lines, TECHFILE the kit's Magic technology file, whose typical metal
+# sheet resistances are read, and POWERLOG the power command's log, whose
+# analog power at 1.80 V gives the current of VDDA and VSSA. Every strap of a net runs the whole row, so a
 # column adds the straps' resistances in parallel. A row of N columns fed
 # at both ends with the same current i from each column sags by
 # i r N^2 / 8 in the middle.
@@ -20,6 +21,8 @@ namespace eval strap {
     variable span_v      1.0     ;# VREFH - VREFL
     variable full_codes  956     ;# codes of the 0.70 V pixel swing
     variable limit_lsb   0.5
+    variable supply_v    1.80
+    variable supply_sag  0.010   ;# sag of VDDA or VSSA that a tap spacing holds
 }
 
 # Typical sheet resistance of each metal in ohms per square, from the first
@@ -117,11 +120,31 @@ proc strap::tap_spacing {amps_high ohms_high amps_low ohms_low} {
     expr {int(floor(sqrt(8.0 * $limit_lsb * $span_v / ($full_codes * $per_square))))}
 }
 
+# Analog supply current a column from the power command's log, in A
+proc strap::supply_current {text} {
+    variable supply_v
+    if {![regexp -line {^analog_uw = (\S+)$} $text -> microwatts]
+        || ![string is double -strict $microwatts] || $microwatts <= 0} {
+        error "no analog power in the power log"
+    }
+    expr {$microwatts * 1e-6 / $supply_v}
+}
+
+# Largest spacing, in columns, at which a line with this current and
+# resistance a column sags by at most limit volts
+proc strap::spacing_for {amps ohms limit} {
+    if {abs($amps) * $ohms <= 0} {
+        error "no current or no resistance"
+    }
+    expr {int(floor(sqrt(8.0 * $limit / (abs($amps) * $ohms))))}
+}
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-proc strap::main {straps_path log_path tech_path} {
+proc strap::main {straps_path log_path tech_path power_path} {
     variable clock_hz
+    variable supply_sag
     set sheets [sheet_resistance [deck::read_text $tech_path]]
     set ohms [column_ohms [deck::read_text $straps_path] $sheets]
     set charges [charges [deck::read_text $log_path]]
@@ -147,11 +170,23 @@ proc strap::main {straps_path log_path tech_path} {
     }
     puts [format "tap_spacing_columns = %d" [tap_spacing $current(VREFH) [dict get $ohms VREFH] \
                                                      $current(VREFL) [dict get $ohms VREFL]]]
+
+    set supply [supply_current [deck::read_text $power_path]]
+    foreach net {VDDA VSSA} {
+        if {![dict exists $ohms $net]} {
+            error "no strap of $net"
+        }
+        set r [dict get $ohms $net]
+        puts [format "%s: %.1f mOhm a column, %.1f uA a column, sags %.1f mV over 1,000 columns and %.1f mV over 2,000; taps every %d columns hold %d mV" \
+                  $net [expr {1e3 * $r}] [expr {1e6 * $supply}] [expr {1e3 * [sag $supply $r 1000]}] \
+                  [expr {1e3 * [sag $supply $r 2000]}] [spacing_for $supply $r $supply_sag] \
+                  [expr {round(1e3 * $supply_sag)}]]
+    }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh doc/strap_drop.tcl STRAPS RUNLOG TECHFILE"
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh doc/strap_drop.tcl STRAPS RUNLOG TECHFILE POWERLOG"
         exit 2
     }
     if {[catch {strap::main {*}$argv} message]} {

@@ -151,9 +151,13 @@ vline m2 10.0 $y(spacer) $y(integrator2) 0.13
 # the metal-3 bars of every lower block and to the guard band, and carry
 # VSSA and VDDA up into the spacer.
 
-strap VSSA 0.3 3.7
-strap VDDA [expr {$y(clockgen) - 3.5}] [expr {$y(clockgen) - 0.3}]
-strap VCMO_LOW [expr {$bar(comparator,INN) - 1.6}] [expr {$bar(comparator,INN) + 1.6}]
+# The supplies carry a column's whole analog current, so they take the
+# metal 5 that the lower blocks leave free.
+set vcmo_low [expr {$bar(comparator,INN) - 1.6}]
+set supply_split [expr {($vcmo_low - 1.6 - 0.3) / 2.0}]
+strap VSSA 0.3 [expr {$supply_split - 0.8}]
+strap VDDA [expr {$supply_split + 0.8}] [expr {$vcmo_low - 1.6}]
+strap VCMO_LOW $vcmo_low [expr {$bar(comparator,INN) + 1.6}]
 
 array set spine_x {VSSA 5.0 VDDA 7.0 VCMO 8.6}
 vline m4 $spine_x(VSSA) [expr {$tap_y - 0.6}] [expr {$bar(comparator,VSS) + 0.6}] 0.4
@@ -250,68 +254,66 @@ rect m3 3.85 [expr {$top2 + 60.7}] 5.25 [expr {$top2 + 61.3}]
 # Straps over OTA1
 # ----------------------------------------------------------------------------
 # integrator2's references are metal-3 lines 2.0 to 4.4 um below the
-# boundary. Each strap drops to its line on a metal-4 riser.
+# boundary. VCMO, VREFL and VREFH drop to theirs on metal-4 risers, which
+# must stay below 27.5 um, where OTA1's compensation capacitor starts on
+# metal 4. The DAC references carry nearly all of a column's reference
+# current, so they take most of that height. VCMI, VDDA and VSSA reach
+# their lines elsewhere and lie above.
 
 array set line2_y {VREFH -2.25 VREFL -2.95 VCMO -3.65 VCMI -4.35}
-set rise_x {VREFH 3.9 VREFL 5.5 VCMI 10.2 VCMO 11.8}
 
 strap VCMO     [expr {$top2 + 1.6}]  [expr {$top2 + 4.8}]
-strap VREFL    [expr {$top2 + 6.4}]  [expr {$top2 + 9.6}]
-strap VREFH    [expr {$top2 + 11.2}] [expr {$top2 + 14.4}]
-strap VCMI     [expr {$top2 + 16.0}] [expr {$top2 + 19.2}]
-strap VDDA_UP  [expr {$top2 + 20.8}] [expr {$top2 + 24.0}]
-strap VSSA_MID [expr {$top2 + 25.6}] [expr {$top2 + 27.4}]
-strap VSSA_UP  [expr {$top2 + 53.8}] [expr {$top2 + 57.0}]
+strap VREFL    [expr {$top2 + 6.4}]  [expr {$top2 + 13.6}]
+strap VREFH    [expr {$top2 + 15.2}] [expr {$top2 + 22.4}]
+strap VSSA_MID [expr {$top2 + 24.0}] [expr {$top2 + 27.2}]
+strap VCMI     [expr {$top2 + 28.8}] [expr {$top2 + 32.0}]
+strap VDDA_UP  [expr {$top2 + 33.6}] [expr {$top2 + 40.8}]
+strap VSSA_UP  [expr {$top2 + 42.4}] [expr {$top2 + 57.0}]
 
-# integrator2's VSS riser, and both VSSA straps joined over OTA1
+foreach {net x} {VREFH 3.9 VREFL 5.5 VCMO 11.8} {
+    set line [expr {$top2 + $line2_y($net)}]
+    set tie  [strap_centre $net]
+    vline m4 $x [expr {$line - 0.165}] [expr {$tie + 0.59}] 0.2
+    via via3 $x $line
+    via via4 $x $tie
+}
+
+# integrator2's VSS riser
 set vss2_tie [strap_centre VSSA_MID]
 vline m4 $vss2_x [expr {$vss2_y - 0.165}] [expr {$vss2_tie + 0.59}] 0.2
 via via4 $vss2_x $vss2_tie
-rect m5 17.6 [lindex $strap_y(VSSA_MID) 0] 19.2 [lindex $strap_y(VSSA_UP) 1]
-
-foreach {net x} $rise_x {
-    if {$net eq "VCMO" || $net eq "VCMI"} { continue }
-    set line [expr {$top2 + $line2_y($net)}]
-    set tie  [strap_centre $net]
-    vline m4 $x [expr {$line - 0.165}] [expr {$tie + 0.59}] 0.2
-    via via3 $x $line
-    via via4 $x $tie
-}
-
-# integrator2's VCMI and VCMO lines
-foreach net {VCMI VCMO} {
-    set x    [dict get $rise_x $net]
-    set line [expr {$top2 + $line2_y($net)}]
-    set tie  [strap_centre $net]
-    vline m4 $x [expr {$line - 0.165}] [expr {$tie + 0.59}] 0.2
-    via via3 $x $line
-    via via4 $x $tie
-}
 
 # integrator1's VDD and VSS margin lines on metal 4, the VSS one by a stub
+# where that line begins
 via via4 19.2 [strap_centre VDDA_UP]
-set vss_tie [strap_centre VSSA_UP]
+set vss_tie [expr {$top2 + 55.4}]
 rect m4 16.9 [expr {$vss_tie - 0.6}] 18.9 [expr {$vss_tie + 0.6}]
 via via4 17.5 $vss_tie
 
 # integrator1's VCMI margin line (metal 4 at x 0.2 to 0.6, from 60.34 um)
-# comes down to its strap. Its VCMO line can't, because the VCMI line's jog
-# at 60.5 um spans the margin, so the top strap alone feeds it.
-set vcmi_tie [strap_centre VCMI]
-rect m4 0.2 [expr {$vcmi_tie - 0.59}] 0.6 [expr {$top2 + 60.5}]
+# comes down past its strap to integrator2's VCMI line. Its VCMO line
+# can't, because the VCMI line's jog at 60.5 um spans the margin, so the
+# top strap alone feeds it.
+set vcmi_tie  [strap_centre VCMI]
+set vcmi_line [expr {$top2 + $line2_y(VCMI)}]
+rect m4 0.2 [expr {$vcmi_line - 0.165}] 0.6 [expr {$top2 + 60.5}]
+via via3 0.4 $vcmi_line 1
 via via4 0.82 $vcmi_tie  ;# keeps 0.8 um from the mirrored neighbour's via
 
 # ----------------------------------------------------------------------------
 # Straps at the top
 # ----------------------------------------------------------------------------
-# integrator1's references are metal-3 lines along its top edge.
+# integrator1's references are metal-3 lines along its top edge. The
+# straps fill the metal 5 between Ci1's ladder (to 122.3 um) and the top.
+# VCMO's and VCMI's risers pass integrator1's metal 4 only above 136 um,
+# so the DAC references take the lower, wider straps.
 
 array set line1_y {VREFL 12.65 VREFH 13.3 VCMO 13.95 VCMI 14.6}
 set mux_y [expr {$top2 + 116.4 + 14.95}]
-strap VREFL_TOP [expr {$mux_y + 0.2}]  [expr {$mux_y + 1.8}]
-strap VREFH_TOP [expr {$mux_y + 3.4}]  [expr {$mux_y + 5.0}]
-strap VCMO_TOP  [expr {$mux_y + 6.6}]  [expr {$mux_y + 8.2}]
-strap VCMI_TOP  [expr {$mux_y + 9.8}]  [expr {$mux_y + 11.4}]
+strap VREFL_TOP [expr {$top2 + 124.0}] [expr {$top2 + 129.6}]
+strap VREFH_TOP [expr {$top2 + 131.2}] [expr {$top2 + 136.8}]
+strap VCMO_TOP  [expr {$top2 + 138.4}] [expr {$top2 + 140.0}]
+strap VCMI_TOP  [expr {$top2 + 141.6}] [expr {$top2 + 143.2}]
 foreach {net x} {VREFL 4.5 VREFH 6.5 VCMO 8.9 VCMI 11.0} {
     set line [expr {$mux_y + $line1_y($net)}]
     set tie  [strap_centre ${net}_TOP]

@@ -50,6 +50,14 @@ test charges_worst_either_order {the largest charge is kept in both row orders} 
          [dict get [strap::charges $first] VREFL] [dict get [strap::charges $second] VREFL]
 } -result {150 150 -90 -90}
 
+test supply_current_known {154.12 uW at 1.80 V is 85.6 uA} -body {
+    format %.1f [expr {1e6 * [strap::supply_current "logic_uw = 53.02\nanalog_uw = 154.12\n"]}]
+} -result 85.6
+
+test supply_spacing_known {1 mA through 0.01 Ohm a column holds 10 mV at 89 columns} -body {
+    strap::spacing_for 1e-3 0.01 0.010
+} -result 89
+
 # ----------------------------------------------------------------------------
 # Missing or garbled input
 # ----------------------------------------------------------------------------
@@ -72,5 +80,13 @@ test strap_unknown_layer {a strap on a metal without a sheet resistance fails} -
 test tech_empty {a technology file without metals fails} -body {
     strap::sheet_resistance "tech\nend\n"
 } -returnCodes error -match glob -result {no metal sheet*}
+
+test supply_missing {a power log without the analog figure fails} -body {
+    strap::supply_current "logic_uw = 53.02\n"
+} -returnCodes error -match glob -result {no analog power*}
+
+test supply_garbled {an analog figure that is no number fails} -body {
+    strap::supply_current "analog_uw = 1.5e\n"
+} -returnCodes error -match glob -result {no analog power*}
 
 cleanupTests

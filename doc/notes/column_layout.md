@@ -60,30 +60,42 @@ metal 5 is free: under the lower blocks, over OTA1 and over integrator1's
 multiplexer. integrator1's Ci1 ladder fills metal 5 over its array, and
 metal 4 at its margins carries its own lines, so no line can run between
 the straps over OTA1 and those at the top. VREFH, VREFL and VCMO are
-therefore in two pieces within one column, and VSSA in two, each piece
+therefore in two pieces within one column, and VSSA in three, each piece
 with its own strap. The row's straps join them, and signoff's LVS takes
 them as joined ports. The straps are listed below.
 
-| Strap    | Net   | y (um)          | Width (um) | Feeds                                |
-|----------|-------|-----------------|------------|--------------------------------------|
-| VSSA     | VSSA  | 0.3 to 3.7      | 3.4        | guard tap, VSS bars of the lower blocks |
-| VDDA     | VDDA  | 14.0 to 17.2    | 3.2        | n-well ring, VDD bars, integrator2's lower rail |
-| VCMO_LOW | VCMO  | 47.9 to 51.1    | 3.2        | comparator INN                       |
-| VCMO     | VCMO  | 207.9 to 211.1  | 3.2        | integrator2's VCMO line              |
-| VREFL    | VREFL | 212.7 to 215.9  | 3.2        | integrator2's VREFL line             |
-| VREFH    | VREFH | 217.5 to 220.7  | 3.2        | integrator2's VREFH line             |
-| VCMI     | VCMI  | 222.3 to 225.5  | 3.2        | integrator2's and integrator1's VCMI |
-| VDDA_UP  | VDDA  | 227.1 to 230.3  | 3.2        | integrator1's VDD margin line        |
-| VSSA_MID | VSSA  | 231.9 to 233.7  | 1.8        | integrator2's VSS                    |
-| VSSA_UP  | VSSA  | 260.1 to 263.3  | 3.2        | integrator1's VSS margin line        |
-| VREFL_TOP | VREFL | 337.9 to 339.5 | 1.6        | integrator1's VREFL line             |
-| VREFH_TOP | VREFH | 341.1 to 342.7 | 1.6        | integrator1's VREFH line             |
-| VCMO_TOP | VCMO  | 344.3 to 345.9  | 1.6        | integrator1's VCMO line              |
-| VCMI_TOP | VCMI  | 347.5 to 349.1  | 1.6        | integrator1's VCMI line              |
+| Strap     | Net   | y (um)          | Width (um) | Feeds                                       |
+|-----------|-------|-----------------|------------|---------------------------------------------|
+| VSSA      | VSSA  | 0.3 to 22.2     | 21.9       | guard tap, VSS bars of the lower blocks     |
+| VDDA      | VDDA  | 23.8 to 46.3    | 22.5       | n-well ring, VDD bars, integrator2's lower rail |
+| VCMO_LOW  | VCMO  | 47.9 to 51.1    | 3.2        | comparator INN                              |
+| VCMO      | VCMO  | 207.9 to 211.1  | 3.2        | integrator2's VCMO line                     |
+| VREFL     | VREFL | 212.7 to 219.9  | 7.2        | integrator2's VREFL line                    |
+| VREFH     | VREFH | 221.5 to 228.7  | 7.2        | integrator2's VREFH line                    |
+| VSSA_MID  | VSSA  | 230.3 to 233.5  | 3.2        | integrator2's VSS                           |
+| VCMI      | VCMI  | 235.1 to 238.3  | 3.2        | integrator2's and integrator1's VCMI lines  |
+| VDDA_UP   | VDDA  | 239.9 to 247.1  | 7.2        | integrator1's VDD margin line               |
+| VSSA_UP   | VSSA  | 248.7 to 263.3  | 14.6       | integrator1's VSS margin line               |
+| VREFL_TOP | VREFL | 330.3 to 335.9  | 5.6        | integrator1's VREFL line                    |
+| VREFH_TOP | VREFH | 337.5 to 343.1  | 5.6        | integrator1's VREFH line                    |
+| VCMO_TOP  | VCMO  | 344.7 to 346.3  | 1.6        | integrator1's VCMO line                     |
+| VCMI_TOP  | VCMI  | 347.9 to 349.5  | 1.6        | integrator1's VCMI line                     |
+
+The straps are as wide as the free metal 5 allows. Under the lower blocks
+the supplies share the height below VCMO_LOW. Over OTA1 the risers of
+VCMO, VREFL and VREFH must stay below 27.5 um above the boundary, where
+OTA1's compensation capacitor starts on metal 4, so those three lie lowest
+and the DAC references, which carry nearly all of a column's reference
+current, take most of that height. At the top the straps fill the metal 5
+between Ci1's ladder and the cell's edge, the DAC references again the
+widest, because VCMO's and VCMI's risers can pass integrator1's metal 4
+only above 136 um in its frame.
 
 Each strap drops to the metal-3 line it feeds on a metal-4 riser with a
 via at each end. A metal-5 line at x 7.0 to 8.6 joins VCMO_LOW to the VCMO
-strap over OTA1, past integrator2, whose array has no metal 5. The script
+strap over OTA1, past integrator2, whose array has no metal 5.
+integrator1's VCMI margin line is drawn down past its strap to
+integrator2's VCMI line, so VCMI is one piece. The script
 writes the straps' sizes beside the GDS (channel_straps.txt) for the
 reference drop note.
 
@@ -105,12 +117,12 @@ the straps' pins lie on metal 5 at the left edge.
 | RSTB  | bottom | met2  | x 18.05 to 18.25                    |
 | RST   | bottom | met2  | x 18.55 to 18.75                    |
 | D     | bottom | met2  | x 19.55 to 19.75                    |
-| VSSA  | sides  | met5  | straps at y 0.3, 231.9 and 260.1    |
-| VDDA  | sides  | met5  | straps at y 14.0 and 227.1          |
-| VCMO  | sides  | met5  | straps at y 47.9, 207.9 and 344.3   |
-| VREFL | sides  | met5  | straps at y 212.7 and 337.9         |
-| VREFH | sides  | met5  | straps at y 217.5 and 341.1         |
-| VCMI  | sides  | met5  | straps at y 222.3 and 347.5         |
+| VSSA  | sides  | met5  | straps at y 0.3, 230.3 and 248.7    |
+| VDDA  | sides  | met5  | straps at y 23.8 and 239.9          |
+| VCMO  | sides  | met5  | straps at y 47.9, 207.9 and 344.7   |
+| VREFL | sides  | met5  | straps at y 212.7 and 330.3         |
+| VREFH | sides  | met5  | straps at y 221.5 and 337.5         |
+| VCMI  | sides  | met5  | straps at y 235.1 and 347.9         |
 
 The strap positions are their lower edges. The LEF abstract
 (build/layout/channel.lef, `lef write -hide`) carries these pins and
@@ -161,3 +173,13 @@ taps keep 0.32 um inside the edges.
 The via that drops integrator1's VCMI line onto its strap first sat at
 x 0.79, and its cut came 0.78 um from the mirrored neighbour's (via4.2).
 It sits at x 0.82.
+
+### 6.6 Reference straps narrower than the column allows
+
+The first column drew every strap 1.6 to 3.4 um wide, which left 26 um of
+metal 5 over OTA1 and most of it under the lower blocks unused. With the
+charge of the CI run at commit ea6821c, VREFH and VREFL then had
+120.8 mOhm a column and needed a tap every 84 columns. The straps now fill
+the free metal 5 (section 3), which gives 45.3 mOhm and a tap every 138
+columns with the same charge, and takes the supplies from 181 to
+19.5 mOhm (VDDA) and 14.6 mOhm (VSSA) a column.
