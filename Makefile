@@ -96,10 +96,10 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/lvs/%.spice la
 	signoff extract signoff/$*.toml $*
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
 
-# The column is extracted under its own configuration, which signs it off
-# on signoff's extraction as it stands.
+# The column is extracted under its own configuration, with its merged
+# netlist taken away, since that is what this rule makes.
 $(BUILD)/extracted/channel_merged.spice: $(BUILD)/layout/channel.gds $(BUILD)/lvs/channel.spice layout/merge_fingers.tcl
-	signoff extract signoff/column.toml channel
+	signoff extract -D merged= signoff/column.toml channel
 	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/channel.spice $@
 
 layout-png: layout

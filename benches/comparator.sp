@@ -74,7 +74,8 @@ set vmid = "$&vmid"
 * Each step holds the offset for two cycles and reads the StrongARM nodes late
 * in the second evaluation. The first evaluation after the operating point
 * starts from another tail voltage and can trip 20 mV away under mismatch, so
-* it only conditions the circuit.
+* it only conditions the circuit. Thirteen halvings of the 240 mV window
+* leave the trip point within 15 uV, 1.5 % of the 1 mV overdrive.
 set low = -0.12
 set high = 0.12
 
@@ -94,7 +95,7 @@ let sign_high = v(xdut.sa_n)[length(time) - 1] - v(xdut.sa_p)[length(time) - 1]
 set sign_high = "$&sign_high"
 destroy all
 
-repeat 17
+repeat 13
   let mid = ($low + $high) / 2
   set mid = "$&mid"
   alterparam ofs_pre = $mid

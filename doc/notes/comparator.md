@@ -112,3 +112,13 @@ force the next decision too unless the model sampled FORCE where PH1 rises.
 The other way is a latch in this cell that passes FORCE to the clock gate
 only while PH1 is low, so that the internal clock can never see FORCE fall
 while PH1 is high, whatever the logic's delay.
+
+## 5. Trip search for the CI budget
+
+The testbench halved the 240 mV search window 17 times, which left the trip
+point within 1 uV. Thirteen halvings leave it within 15 uV, 1.5 % of the
+1 mV overdrive, and take one sample at ss from about 35 s to 31 s. Both
+the channel and the comparator configurations run 30 samples of this
+bench. On the extracted comparator without mismatch at ss the decision
+reads 2.0495 ns with the trip point at 2.5635 mV, against 2.05 ns and
+2.57 mV with 17 halvings (comparator layout note).
