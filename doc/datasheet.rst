@@ -183,7 +183,7 @@ fallen, so the logic's supply current never lands on a sampling edge.
 -----------------------------
 
 The figures below come from `.ci/run` in a fresh clone with an empty HOME
-on 2026-12-23 at commit ea6821c (`signoff run signoff/channel.toml`), at
+on 2026-12-23 at commit 9eb56a2 (`signoff run signoff/channel.toml`), at
 the corners tt (1.80 V, 27 C), ss (1.60 V, -20 C, resistors and capacitors
 high) and ff (1.98 V, 85 C, low). Minimum and maximum are taken over the
 corners or the mismatch samples that the condition names, and typical is
@@ -230,48 +230,48 @@ measured with the logic running in Icarus beside the transistors.
      - 0, 0.35, 0.65 V and a TBUS row
      - 0.64
      - 0.80
-     - 0.80
+     - 0.83
      - % FS
      - extracted
    * - Conversion error, 1.60 V
      - ff, 85 C
      -
-     - 0.83
+     - 0.84
      -
      - % FS
      - extracted
    * - Conversion error, 20 MHz
      - tt, ss, ff
-     - 0.79
-     - 0.99
-     - 1.08
+     - 0.76
+     - 0.98
+     - 1.09
      - % FS
      - extracted
    * - Zero reading
      - reset equal to signal
      - 0
-     - 0.16
-     - 0.16
+     - 0.03
+     - 0.03
      - LSB
      - extracted
    * - Zero reading, mismatch
      - ss, 10 samples
      - 0
      -
-     - 0.22
+     - 0.19
      - LSB
      - extracted
    * - Model agreement, code 512
      - 0.375 V row
      - 0.64
-     - 1.20
-     - 1.20
+     - 1.31
+     - 1.36
      - LSB
      - model, extracted
    * - INL
      - ss parameters, 512 inputs
      -
-     - 0.49
+     - 0.50
      -
      - LSB
      - model
@@ -320,7 +320,7 @@ measured with the logic running in Icarus beside the transistors.
    * - Column power, VDDA and VDDD
      - tt, synthesised logic
      -
-     - 207.1
+     - 207.2
      -
      - uW
      - extracted
@@ -341,46 +341,46 @@ measured with the logic running in Icarus beside the transistors.
    * - CLK to PH1
      - column's phase line
      - 2.90
-     - 3.86
-     - 6.05
+     - 3.87
+     - 6.09
      - ns
      - extracted
    * - Non-overlap gap, least
      - column's phase lines
-     - 1.42
+     - 1.43
      - 1.90
-     - 2.98
+     - 2.99
      - ns
      - extracted
    * - PH1D falling to the decimator's clock
      - ss, ff, routed PH2 tree
-     - 1.69
+     - 1.70
      -
-     - 3.58
+     - 3.59
      - ns
      - extracted
    * - FORCE after PH1 falls
      - ss, ff
      - 0.334
      -
-     - 0.710
+     - 0.711
      - ns
      - extracted
    * - Held levels of v1, v2
      - tt, ss, ff
-     - 0.581
+     - 0.582
      -
-     - 1.159
+     - 1.163
      - V
      - extracted
 
 The noise figure is an estimate from .noise at the transfer states of the
 extracted integrators, kT/C of every sampling capacitor and the kT/C that
 each reset leaves on Ci1 and Ci2, because ngspice has no periodic noise
-analysis. The column power counts VDDA at 154.12 uW and the logic on VDDD
-at 53.02 uW from its synthesised netlist. The routed logic reads 60.64 uW in one run of `make flow
-logic-power-routed` on the sources of this commit, not in the CI run, and
-with it the column draws 214.8 uW. CLK to PH1 and the
+analysis. The column power counts VDDA at 154.22 uW and the logic on VDDD
+at 53.02 uW from its synthesised netlist. The routed logic reads 60.64 uW
+in one run of `make flow logic-power-routed` on the logic sources of this
+commit, not in the CI run, and with it the column draws 214.9 uW. CLK to PH1 and the
 gaps are read at the clock generator's end of the column's phase lines,
 which capacitance-only extraction makes one node each. The clock
 generator's own bench (clockgen.toml) drives distributed lines of 90 fF
@@ -530,8 +530,9 @@ hold one column. The blocks are listed below from the logic's edge.
 
 The phases, D, DB, RST, RSTB, TSEL, FORCE and the bias lines run down the
 column on metal 2 at fixed x, so the blocks join by abutment. References
-and supplies cross the pitch as metal-5 straps, 1.6 to 3.4 um wide, whose
-pieces the straps of a row join (column layout note, section 3). DRC
+and supplies cross the pitch as metal-5 straps, 1.6 to 22.5 um wide, which
+fill the metal 5 that the blocks leave free and whose pieces the straps of
+a row join (column layout note, section 3). DRC
 (KLayout and Magic) is clean for every block and the column, LVS matches,
 and every block and the column are DRC clean with mirrored copies abutted
 at either side. The pins of the column are listed below. The LEF abstract
@@ -576,27 +577,27 @@ at either side. The pins of the column are listed below. The LEF abstract
    * - VSSA
      - both sides
      - met5
-     - straps at y 0.3 to 3.7, 231.9 to 233.7, 260.1 to 263.3
+     - straps at y 0.3 to 22.2, 230.3 to 233.5, 248.7 to 263.3
    * - VDDA
      - both sides
      - met5
-     - straps at y 14.0 to 17.2, 227.1 to 230.3
+     - straps at y 23.8 to 46.3, 239.9 to 247.1
    * - VCMO
      - both sides
      - met5
-     - straps at y 47.9 to 51.1, 207.9 to 211.1, 344.3 to 345.9
+     - straps at y 47.9 to 51.1, 207.9 to 211.1, 344.7 to 346.3
    * - VREFL
      - both sides
      - met5
-     - straps at y 212.7 to 215.9, 337.9 to 339.5
+     - straps at y 212.7 to 219.9, 330.3 to 335.9
    * - VREFH
      - both sides
      - met5
-     - straps at y 217.5 to 220.7, 341.1 to 342.7
+     - straps at y 221.5 to 228.7, 337.5 to 343.1
    * - VCMI
      - both sides
      - met5
-     - straps at y 222.3 to 225.5, 347.5 to 349.1
+     - straps at y 235.1 to 238.3, 347.9 to 349.5
 
 .. image:: column_layout.png
    :alt: column layout
@@ -613,7 +614,7 @@ at either side. The pins of the column are listed below. The LEF abstract
 Every column draws charge from VREFH and returns it to VREFL in each
 cycle, and the amount follows the pixel level. The channel bench prints
 the charge that each reference delivers a cycle over the signal conversion
-of each row, listed below at tt from the CI run at commit ea6821c. The
+of each row, listed below at tt from the CI run at commit 9eb56a2. The
 reset conversion of every row holds COL at 1.10 V, like the 0 V row.
 
 .. list-table::
@@ -626,28 +627,28 @@ reset conversion of every row holds COL at 1.10 V, like the 0 V row.
      - VCMI (fC)
      - VCMO (fC)
    * - 0.65 V (0.45 V)
-     - 157.6
-     - -156.3
+     - 158.3
+     - -157.1
      - 2.8
      - 24.8
    * - 0 V (1.10 V)
-     - 141.5
-     - -140.8
-     - -1.5
-     - -29.1
+     - 142.7
+     - -142.1
+     - -1.4
+     - -29.0
    * - 0.35 V (0.75 V)
-     - 244.6
-     - -240.1
+     - 246.4
+     - -241.9
      - 0.9
      - -0.1
 
-The straps of each line across the pitch add in parallel, 120.8 mOhm a
-column for VREFH, VREFL and VCMI and 72.5 mOhm for VCMO at the kit's
-typical metal-5 sheet resistance (29 mOhm a square). A row of N columns
-fed at both ends, each column drawing the current i, sags by i r N^2 / 8
-in the middle. The table below takes the largest charge of each line at
-10 MHz (`make strap-drop`, doc/strap_drop.tcl, on the CI run's tt and ff
-channel runs).
+The straps of each line across the pitch add in parallel, 45.3 mOhm a
+column for VREFH and VREFL, 120.8 mOhm for VCMI and 72.5 mOhm for VCMO at
+the kit's typical metal-5 sheet resistance (29 mOhm a square). A row of N
+columns fed at both ends, each column drawing the current i, sags by
+i r N^2 / 8 in the middle. The table below takes the largest charge of each
+line at 10 MHz (`make strap-drop`, doc/strap_drop.tcl, on the CI run's tt
+and ff channel runs).
 
 .. list-table::
    :header-rows: 1
@@ -661,16 +662,16 @@ channel runs).
      - Charge a cycle (fC)
    * - VREFH
      - tt
-     - 2.45
-     - 36.9
-     - 147.8
-     - 244.6
+     - 2.46
+     - 14.0
+     - 55.8
+     - 246.4
    * - VREFL
      - tt
-     - -2.40
-     - 36.3
-     - 145.1
-     - -240.1
+     - -2.42
+     - 13.7
+     - 54.8
+     - -241.9
    * - VCMI
      - tt
      - 0.03
@@ -681,29 +682,38 @@ channel runs).
      - tt
      - -0.29
      - 2.6
-     - 10.6
-     - -29.1
+     - 10.5
+     - -29.0
    * - VREFH
      - ff
-     - 2.58
-     - 39.0
-     - 156.1
-     - 258.4
+     - 2.53
+     - 14.3
+     - 57.3
+     - 252.8
    * - VREFL
      - ff
-     - -2.57
-     - 38.8
-     - 155.0
-     - -256.6
+     - -2.51
+     - 14.2
+     - 56.9
+     - -251.0
 
 The sags of VREFH and VREFL both narrow the DAC span, so the column in the
-middle of a row of 1,000 converts with a gain error of 70 LSB at full scale
-against the columns at the ends (74 LSB at ff), and of 280 LSB in a row of
+middle of a row of 1,000 converts with a gain error of 26 LSB at full scale
+against the columns at the ends (27 LSB at ff), and of 106 LSB in a row of
 2,000. Because the charge follows the image, this gain error is banding.
 The straps alone cannot hold it, so the top level must tap VREFH and VREFL
-from a low-impedance grid at least every 84 columns (82 at ff), which
+from a low-impedance grid at least every 137 columns (135 at ff), which
 keeps the error within 0.5 LSB. VCMI and VCMO move the integrators'
 operating points, an offset that digital CDS removes to the extent that
-both conversions see the same sag. The resistance is computed from the
-drawn strap rectangles, which is what resistance extraction gives for a
-straight strap. Resistance extraction of the whole column was not run.
+both conversions see the same sag.
+
+The analog supply carries 85.7 uA a column (154.22 uW at 1.80 V from the
+power command). Its straps give 19.5 mOhm a column for VDDA and 14.6 mOhm
+for VSSA, so a row of 1,000 columns fed at both ends sags by 209 mV on
+VDDA and 156 mV on VSSA in the middle. The top level must feed the
+supplies at least every 218 columns (VDDA) and 252 columns (VSSA) to hold
+each within 10 mV.
+
+The resistance is computed from the drawn strap rectangles, which is what
+resistance extraction gives for a straight strap. Resistance extraction of
+the whole column was not run.

@@ -349,9 +349,9 @@ project now.
        latency. A substrate tap and an n-well ring along the logic's edge
        of the column separate the two.
      - Project row decimator_clock_margin (PH1D falling to the earliest
-       leaf of the routed PH2 tree, at least 1 ns at ss and ff: 3.58 and
-       1.69 ns in the CI run at commit ea6821c), the FORCE rows again with
-       the new clocking (0.710 and 0.334 ns), and the logic testbench's
+       leaf of the routed PH2 tree, at least 1 ns at ss and ff: 3.59 and
+       1.70 ns in the CI run at commit 9eb56a2), the FORCE rows again with
+       the new clocking (0.711 and 0.334 ns), and the logic testbench's
        known answers unchanged. The logic's supply current on the rails of three
        columns belongs to the three-column bench.
      - Partly built
@@ -368,9 +368,10 @@ project now.
        error within 0.5 LSB.
      - The channel bench's q_*_fc_row* figures, and `make strap-drop`
        (doc/strap_drop.tcl, with unit tests) on the built straps and the
-       CI run's charges, tabled in the datasheet, section 8: up to 258 fC
-       a cycle from VREFH, 70 LSB of gain error in a row of 1,000, so the
-       top level must tap VREFH and VREFL every 84 columns.
+       CI run's charges, tabled in the datasheet, section 8: up to 253 fC
+       a cycle from VREFH, 26 LSB of gain error in a row of 1,000, so the
+       top level must tap VREFH and VREFL every 137 columns, and the
+       supplies every 218 columns for 10 mV.
      - Built
    * - R29
      - .ci/run ran its configurations one after another, and the
@@ -381,8 +382,8 @@ project now.
        every run and the wall-time critical path, build and unit tests
        and then the longest configuration, against 1,800 s.
      - The README's budget tables from the final CI run's folders:
-       11,968 core-seconds of 14,400 and a critical path of 1,727 s of
-       1,800 at commit ea6821c.
+       11,242 core-seconds of 14,400 and a critical path of 1,679 s of
+       1,800 at commit 9eb56a2.
      - Built
    * - R30
      - At reltol 1e-3, solver error alone moves A3 by about 0.16 LSB, a
@@ -403,8 +404,8 @@ project now.
        capacitance-only extraction makes each phase line one node. The
        clock generator's own bench drives distributed lines of 90 fF and
        the drawn metal-2 resistance and prints both ends.
-     - Project rows clk_to_ph1 (at most 6.5 ns at ss, 6.05 ns) and
-       phase_gap (at least 1 ns at every corner, 1.42 ns at ff) on the
+     - Project rows clk_to_ph1 (at most 6.5 ns at ss, 6.09 ns) and
+       phase_gap (at least 1 ns at every corner, 1.43 ns at ff) on the
        channel bench; clockgen.toml's clk_to_ph1 and gap_min at both ends
        of the lines (6.275 ns and 1.452 ns).
      - Built
@@ -494,5 +495,6 @@ The as-built design departs from the plan where listed below.
        (datasheet, section 8)
    * - Column sign-off
      - the column extracted in every channel run
-     - channel.toml simulates the column's extraction with parallel
-       fingers merged, column.toml the extraction as signoff writes it
+     - channel.toml and column.toml both simulate the column's extraction
+       with parallel fingers merged; the build extracts it under
+       column.toml with the merged netlist taken away (-D merged=)

@@ -35,7 +35,7 @@ analog column runs on VDDA and VSSA and the logic on VDDD and VSSD, each
 ## 2. Results
 
 The figures below come from `.ci/run` in a fresh clone with an empty HOME
-at commit ea6821c (2026-12-23), which ended SIGNOFF PASS on all seven
+at commit 9eb56a2 (2026-12-23), which ended SIGNOFF PASS on all seven
 configurations: `signoff/channel.toml`, `column.toml`, `comparator.toml`,
 `clockgen.toml`, `bias.toml`, `integrator1.toml` and `integrator2.toml`.
 Every channel run, the model's transistor row and the power command
@@ -53,46 +53,46 @@ drop along a row.
 | Row                        | Limit           | Result                                | Where                  | Status      |
 |----------------------------|-----------------|---------------------------------------|------------------------|-------------|
 | Conversion error, tt alone | <= 1.5 % FS     | 0.80 % FS                             | tt                     | met         |
-| Conversion error           | <= 1.5 % FS     | 0.80 / 0.64 / 0.78 % FS               | tt / ss / ff           | met         |
-| Zero input                 | <= 2 LSB        | 0.16 / 0 / 0 LSB                      | tt / ss / ff           | met         |
+| Conversion error           | <= 1.5 % FS     | 0.80 / 0.64 / 0.83 % FS               | tt / ss / ff           | met         |
+| Zero input                 | <= 2 LSB        | 0.03 / 0 / 0 LSB                      | tt / ss / ff           | met         |
 | OTA gain over 0.9 V swing  | >= 60 dB        | 64.07 dB worst of 30 samples          | ss                     | met         |
 | Comparator decision, 1 mV  | <= 20 ns        | 2.13 ns worst of 30 samples           | ss                     | met         |
 | Phase margin, 6 loops      | >= 55 deg       | 69.0 / 82.7 / 61.7 deg                | tt / ss / ff           | met         |
 | Input-referred noise       | <= 350 uV rms   | 208.6 uV rms, estimate                | ss, 85 C               | met         |
-| Column power, VDDA and VDDD | <= 360 uW      | 207.1 uW                              | tt                     | met         |
-| Model agreement, code 512  | <= 3 LSB        | 1.20 / 0.64 / 1.20 LSB                | tt / ss / ff           | met         |
+| Column power, VDDA and VDDD | <= 360 uW      | 207.2 uW                              | tt                     | met         |
+| Model agreement, code 512  | <= 3 LSB        | 1.31 / 0.64 / 1.36 LSB                | tt / ss / ff           | met         |
 | Model INL, 512 inputs      | <= 1 LSB        | 0.49 LSB (ideal loop 0.65 LSB)        | ss                     | met         |
 | Logic bench, failed checks | 0               | 0                                     | RTL and model, Icarus  | met         |
 | Reset test, unknown outputs | 0              | 0                                     | Icarus                 | met         |
 | Flow, routing and DRC      | 0               | 0 violations                          | OpenROAD, sky130hd     | met         |
 | Slack, 5 % derate, 20 MHz  | >= 0 ns         | 0.278 ns slow, 0.200 ns fast          | routed                 | met         |
 | Noise, stretch             | <= 250 uV rms   | 208.6 uV rms, estimate                | ss, 85 C               | met         |
-| Error and zero at 20 MHz   | 1.5 % FS, 2 LSB | 1.08 % FS worst, 0.08 LSB             | tt, ss, ff             | met         |
+| Error and zero at 20 MHz   | 1.5 % FS, 2 LSB | 1.09 % FS worst, 0 LSB                | tt, ss, ff             | met         |
 | integrator1 alone, phase margin | >= 55 deg  | 61.8 deg worst                        | tt, ss, ff             | met         |
 | integrator2 alone, phase margin | >= 55 deg  | 66.7 deg worst                        | tt, ss, ff             | met         |
 | comparator alone, decision | <= 20 ns        | 2.13 ns worst of 30 samples           | ss                     | met         |
-| Assembled column, function | <= 1.5 % FS     | 0.80 % FS, unmerged extraction        | tt                     | met         |
+| Assembled column, function | <= 1.5 % FS     | 0.80 % FS                             | tt                     | met         |
 
 The project adds rows of its own, listed below with their figures from the
 same run.
 
 | Row                                | Limit            | Result                                  | Where            |
 |------------------------------------|------------------|-----------------------------------------|------------------|
-| Conversion error and zero          | 1.5 % FS, 2 LSB  | 0.83 % FS, 0 LSB                        | ff, 1.60 V       |
-| Zero input under mismatch          | <= 2 LSB         | 0.22 LSB worst of 10 samples            | ss               |
+| Conversion error and zero          | 1.5 % FS, 2 LSB  | 0.84 % FS, 0 LSB                        | ff, 1.60 V       |
+| Zero input under mismatch          | <= 2 LSB         | 0.19 LSB worst of 10 samples            | ss               |
 | Loop coefficient c (5/2 by design) | 2.45 to 2.55     | 2.517 / 2.510 / 2.522                   | tt / ss / ff     |
 | Input and DAC readings of a1       | within 0.3 %     | -0.09 / -0.07 / +0.04 %                 | tt / ss / ff     |
 | OTA gain over 0.50 to 1.20 V       | >= 60 dB         | 65.35 dB worst of 90 samples            | tt, ss, ff       |
 | Same, fast and hot at 1.60 V       | >= 60 dB         | 61.14 dB worst of 30 samples            | ff, 1.60 V       |
-| Held levels of v1                  | 0.50 to 1.20 V   | 0.581 to 1.159 V                        | tt, ss, ff       |
-| Held levels of v2                  | 0.50 to 1.20 V   | 0.682 to 1.086 V                        | tt, ss, ff       |
+| Held levels of v1                  | 0.50 to 1.20 V   | 0.582 to 1.163 V                        | tt, ss, ff       |
+| Held levels of v2                  | 0.50 to 1.20 V   | 0.673 to 1.100 V                        | tt, ss, ff       |
 | Comparator decision, 20 MHz share  | <= 3 ns          | 2.13 ns worst of 30 samples             | ss               |
-| CLK to PH1, column's phase line    | <= 6.5 ns        | 6.05 ns                                 | ss               |
-| Least non-overlap gap, column      | >= 1 ns          | 1.90 / 2.98 / 1.42 ns                   | tt / ss / ff     |
-| PH1D falling to the decimator's clock | >= 1 ns       | 3.58 / 1.69 ns                          | ss / ff          |
+| CLK to PH1, column's phase line    | <= 6.5 ns        | 6.09 ns                                 | ss               |
+| Least non-overlap gap, column      | >= 1 ns          | 1.90 / 2.99 / 1.43 ns                   | tt / ss / ff     |
+| PH1D falling to the decimator's clock | >= 1 ns       | 3.59 / 1.70 ns                          | ss / ff          |
 | Slack on the cold slow cells       | >= 0 ns          | 0.066 ns (d itself +13.10 ns)           | ss_n40C_1v60     |
-| FORCE falls after PH1              | >= 0.2 ns        | 0.710 / 0.334 ns                        | ss / ff          |
-| Comparator clock while FORCE falls | <= 0.2 V         | 4.9 mV at most                          | ss, ff           |
+| FORCE falls after PH1              | >= 0.2 ns        | 0.711 / 0.334 ns                        | ss / ff          |
+| Comparator clock while FORCE falls | <= 0.2 V         | 4.8 mV at most                          | ss, ff           |
 | Clock generator alone, CLK to PH1  | <= 6.5 ns        | 6.275 ns at the far end of a 90 fF line | ss               |
 | Clock generator alone, least gap   | >= 1 ns          | 1.452 ns at both ends                   | ff               |
 | Bias mirror outputs IB1 and IB2    | 4.5 to 5.5 uA    | 5.002 to 5.016 uA                       | tt, ss, ff       |
@@ -103,10 +103,10 @@ from a source-follower pixel, and 0.35 V on TBUS in test mode with COL held
 at 0.45 V. Each expected code is computed from the input levels measured in
 the same run. The noise figure is an estimate from .noise and kT/C,
 because ngspice has no periodic noise analysis. The power row adds VDDA
-(154.12 uW) and the logic on VDDD from its synthesised netlist
+(154.22 uW) and the logic on VDDD from its synthesised netlist
 (53.02 uW). The routed logic reads 60.64 uW (one run of `make flow
-logic-power-routed` on the same sources), which misses the plan's 40 uW
-budget for the logic but leaves the column at 214.8 uW.
+logic-power-routed` on the same logic sources), which misses the plan's
+40 uW budget for the logic but leaves the column at 214.9 uW.
 
 Seven planted faults are caught in the same run: miller_on_diode fails the
 phase margin, cd2_half_unit fails the model's INL, decimator_updated_sum
@@ -158,29 +158,29 @@ thirds of a run, so the channel runs simulate signoff's extraction with
 parallel fingers merged (channel note, section 3), and the channel decks
 use KLU (channel note, section 3.4). CI has 8 cores for 30 minutes, 14,400
 core-seconds. The table below lists the runs of the final CI run (the
-clean-clone run at commit ea6821c), each run's wall time from its folder
+clean-clone run at commit 9eb56a2), each run's wall time from its folder
 counted as core-seconds because every run uses one thread, as
 `make ci-budget` prints it from build/signoff.
 
 | Runs                                          | Count | Core-seconds |
 |-----------------------------------------------|-------|--------------|
-| channel, 10 and 20 MHz, ff at 1.60 V          | 7     | 3905         |
-| comparator.toml, comparator at ss             | 30    | 2058         |
-| zero_mismatch, ss                             | 10    | 1665         |
-| channel.toml, comparator at ss                | 30    | 1050         |
-| column.toml, channel at tt, unmerged          | 1     | 848          |
-| model command, tt, ss, ff                     | 3     | 784          |
-| fault cd2_half_unit (model at ss, with its check) | 2 | 553          |
-| flow                                          | 1     | 240          |
-| coefficients                                  | 3     | 192          |
-| ota_gain, 4 rows of 30 samples                | 120   | 157          |
+| channel, 10 and 20 MHz, ff at 1.60 V          | 7     | 3979         |
+| comparator.toml, comparator at ss             | 30    | 1775         |
+| zero_mismatch, ss                             | 10    | 1579         |
+| channel.toml, comparator at ss                | 30    | 911          |
+| model command, tt, ss, ff                     | 3     | 807          |
+| column.toml, channel at tt                    | 1     | 614          |
+| fault cd2_half_unit (model at ss, with its check) | 2 | 500          |
+| flow                                          | 1     | 256          |
+| coefficients                                  | 3     | 178          |
 | force_release, ss and ff                      | 2     | 155          |
-| clockgen.toml, lines                          | 3     | 146          |
-| power                                         | 1     | 71           |
-| stability, channel and both integrators       | 9     | 76           |
-| fault miller_on_diode (stability)             | 4     | 47           |
-| bias, noise, logic, other faults              | 11    | 21           |
-| All sign-off runs                             |       | 11968 of 14,400 |
+| clockgen.toml, lines                          | 3     | 151          |
+| ota_gain, 4 rows of 30 samples                | 120   | 138          |
+| stability, channel and both integrators       | 9     | 74           |
+| power                                         | 1     | 66           |
+| fault miller_on_diode (stability)             | 4     | 34           |
+| bias, noise, logic, other faults              | 11    | 25           |
+| All sign-off runs                             |       | 11242 of 14,400 |
 
 The configurations run at once after the build, so the wall time is set by
 the build and then the longest configuration, listed below from the same
@@ -188,19 +188,21 @@ folders and the build's start and end times that `.ci/run` writes.
 
 | Step                                 | Wall seconds |
 |--------------------------------------|--------------|
-| build and unit tests                 | 14           |
-| channel.toml, on 6 cores             | 1713         |
-| comparator.toml, -j 1               | 1048         |
-| column.toml, on 1 core               | 851          |
-| clockgen, bias, integrator1, integrator2 | 85, 7, 20, 18 |
-| Critical path                        | 1727 of 1,800 |
+| build and unit tests                 | 16           |
+| channel.toml, -j 6                   | 1663         |
+| comparator.toml, -j 1                | 905          |
+| column.toml, -j 1                    | 617          |
+| clockgen, bias, integrator1, integrator2 | 89, 7, 18, 18 |
+| Critical path                        | 1679 of 1,800 |
 
-The whole CI run took 1728 s wall and 10,486 s of CPU (10,368 s user and
-118 s system, from `times` at the end of `.ci/run`). The folders of
+The whole CI run took 1681 s wall and 9,933 s of CPU (9,819 s user and
+114 s system, from `times` at the end of `.ci/run`). The folders of
 comparator.toml show two of its runs under way at a time even with -j 1,
-so its runs add up to 2058 core-seconds within 1048 s of wall time. The longest single run was the
-column's channel run at tt on the unmerged extraction, 848 s, against its
-30-minute time-out, and the longest merged channel run took 595 s at ss.
+so its runs add up to 1775 core-seconds within 905 s of wall time. The
+longest single run was the channel run at ss, 617 s, against the channel
+bench's 25-minute time-out. An earlier CI run with channel.toml on all 8
+cores ran each channel deck about 1.5 times slower beside the other
+configurations and took 1849 s, so channel.toml keeps 6 cores.
 
 ## 5. Repository
 

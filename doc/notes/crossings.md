@@ -149,6 +149,19 @@ that move the supply, ss_1v98 is the worst, above ff. The fast and cold case
 any run here. The switch loads of the bench are heavier than in the channel,
 where each phase drives two or three switches.
 
+After the clock generator's final drivers were doubled and its gap
+inverters shortened to L = 1.2 um for the drawn column (clock generator
+note, section 3), the clockgen and bias benches were run again at the
+seven corners on the schematic (`signoff sim benches/crossings.toml
+clockgen bias`, one run). The gap at 50 % now reads 1.55, 2.40 and
+1.18 ns at tt, ss and ff, 1.35 ns at ss_1v98 and 1.77 ns at ff_1v60, and
+the power 9.8 to 19.0 uW. The switch gap falls to 0.96 ns at ff and
+ff_rc_high, still positive, so the switches never overlap. The drawn
+block on the column's lines reads 1.45 ns at ff (clock generator layout
+note, section 6). The bias cell's resistor in three segments moves IB1 by
+less than 0.1 % against the table below. The other tables of this section
+were not run again.
+
 ### 2.6 Bias
 
 The bias bench loads IB1 and IB2 with one OTA each, in its reset loop. The

@@ -179,8 +179,8 @@ clock of the flow, half a period after CLK, with the clock generator's
 delay from the CLK pin as source latency (8.0 ns at most, 1.5 ns at
 least). The routed PH2 tree is a clkbuf_4 root and four clkbuf_4 leaves.
 benches/force_release.sp drives it from the column's PH2 and reads PH1D
-falling to the earliest leaf at 3.58 ns at ss and 1.69 ns at ff in the CI
-run at commit ea6821c. One row at typical and 10 MHz reads 53.02 uW
+falling to the earliest leaf at 3.59 ns at ss and 1.70 ns at ff in the CI
+run at commit 9eb56a2. One row at typical and 10 MHz reads 53.02 uW
 synthesised in that run and 60.64 uW on the routed netlist in one run of
 `make flow logic-power-routed` on the same sources.
 
@@ -232,7 +232,7 @@ The timing reports are timing_slow.log, timing_slow_cold.log and
 timing_fast.log in the run folder.
 
 The results of the configuration in flow/ are listed below, from the flow
-bench of the CI run at commit ea6821c (2026-12-23).
+bench of the CI run at commit 9eb56a2 (2026-12-23).
 
 | Figure                                   | Value                      |
 |------------------------------------------|----------------------------|
