@@ -186,14 +186,21 @@ end
 if gap_21d < gap_least
   let gap_least = gap_21d
 end
-echo "clk_to_ph1_ns = $&clk_to_ph1"
-echo "gap_ph1_ph2_ns = $&gap_12"
-echo "gap_ph2_ph1_ns = $&gap_21"
-echo "gap_ph1d_ph2d_ns = $&gap_12d"
-echo "gap_ph2d_ph1d_ns = $&gap_21d"
-echo "gap_ph1d_ph2_ns = $&gap_d2"
-echo "gap_ph2d_ph1_ns = $&gap_d1"
-echo "gap_min_ns = $&gap_least"
+* An edge taken from the wrong cycle shows as a delay beyond half a period,
+* and then no phase figure is printed, so its rows fail.
+let half_ns = 0.5e9 * tclk_cs
+if (clk_to_ph1 > 0) & (clk_to_ph1 < half_ns) & (gap_least > 0) & (gap_12 < half_ns) & (gap_21 < half_ns) & (gap_12d < half_ns) & (gap_21d < half_ns)
+  echo "clk_to_ph1_ns = $&clk_to_ph1"
+  echo "gap_ph1_ph2_ns = $&gap_12"
+  echo "gap_ph2_ph1_ns = $&gap_21"
+  echo "gap_ph1d_ph2d_ns = $&gap_12d"
+  echo "gap_ph2d_ph1d_ns = $&gap_21d"
+  echo "gap_ph1d_ph2_ns = $&gap_d2"
+  echo "gap_ph2d_ph1_ns = $&gap_d1"
+  echo "gap_min_ns = $&gap_least"
+else
+  echo "channel: phase edges out of order, no phase figure printed"
+end
 
 * raw stream of the fourth row against the decisions, counted in cycles
 let row4      = (first_cs + 3 * period_cs) * tclk_cs
