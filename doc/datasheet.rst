@@ -192,7 +192,10 @@ from their layouts, in the channel runs the whole column with its wiring,
 "schematic" is the OTA alone from its schematic, "model" is the
 real-number model with parameters from the block benches at that corner,
 and "routed" is the logic after the OpenROAD flow. The conversion rows are
-measured with the logic running in Icarus beside the transistors.
+measured with the logic running in Icarus beside the transistors. The
+conversion rows drive COL from a thick-oxide nfet follower (W/L 2/0.5,
+drain at 3.3 V) with a 5 uA column bias and a 2 pF column line. A weaker
+follower loads the line more and reads lower codes.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +265,7 @@ measured with the logic running in Icarus beside the transistors.
      - LSB
      - extracted
    * - Model agreement, code 512
-     - 0.375 V row
+     - 0.375 V row from 1 kOhm and 2 pF, model fed the measured COL levels
      - 0.64
      - 1.31
      - 1.36
@@ -443,6 +446,11 @@ block benches, are listed below with the row at code 512.
      - 509.469
      - 509.516
      - 510.109
+
+The model has no load of the column on its input line. Fed a follower's
+unloaded levels instead of the measured COL levels, it fails the 3 LSB
+agreement at tt and ff, and from a weaker follower (W/L 1/0.5, 3 uA) it
+fails even from the measured levels.
 
 The open-loop response of OTA1 in its reset configuration, its least stable
 loop, is shown below at the three corners with both integrators extracted.

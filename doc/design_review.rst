@@ -409,6 +409,13 @@ project now.
        channel bench; clockgen.toml's clk_to_ph1 and gap_min at both ends
        of the lines (6.275 ns and 1.452 ns).
      - Built
+   * - R32
+     - The documents named neither the pixel follower nor the model's
+       input, though a weaker follower or unloaded levels read worse.
+     - Minor
+     - Datasheet and README name both, and the model's limits.
+     - Channel bench conversion rows and the model row.
+     - Built
 
 Finding R8 comes from a second reading of the plan, after the first cut of
 the channel existed. Findings R9 to R12 come from a review of the first

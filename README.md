@@ -60,7 +60,7 @@ drop along a row.
 | Phase margin, 6 loops      | >= 55 deg       | 69.0 / 82.7 / 61.7 deg                | tt / ss / ff           | met         |
 | Input-referred noise       | <= 350 uV rms   | 208.6 uV rms, estimate                | ss, 85 C               | met         |
 | Column power, VDDA and VDDD | <= 360 uW      | 207.2 uW                              | tt                     | met         |
-| Model agreement, code 512  | <= 3 LSB        | 1.31 / 0.64 / 1.36 LSB                | tt / ss / ff           | met         |
+| Model agreement, code 512  | <= 3 LSB        | 1.31 / 0.64 / 1.36 LSB                | tt / ss / ff, 0.375 V row from 1 kOhm and 2 pF, model fed the measured COL levels | met |
 | Model INL, 512 inputs      | <= 1 LSB        | 0.49 LSB (ideal loop 0.65 LSB)        | ss                     | met         |
 | Logic bench, failed checks | 0               | 0                                     | RTL and model, Icarus  | met         |
 | Reset test, unknown outputs | 0              | 0                                     | Icarus                 | met         |
@@ -99,9 +99,10 @@ same run.
 | Drawn blocks and column, DRC, LVS, layout faults | clean, match | clean, match, every fault caught | KLayout, Magic, Netgen |
 
 The conversion error is the worst of four rows: 0.65, 0 and 0.35 V on COL
-from a source-follower pixel, and 0.35 V on TBUS in test mode with COL held
-at 0.45 V. Each expected code is computed from the input levels measured in
-the same run. The noise figure is an estimate from .noise and kT/C,
+from a source-follower pixel (thick-oxide nfet W/L 2/0.5, 5 uA, 2 pF line),
+and 0.35 V on TBUS in test mode with COL held at 0.45 V. Each expected code
+is computed from the input levels measured in the same run. The noise
+figure is an estimate from .noise and kT/C,
 because ngspice has no periodic noise analysis. The power row adds VDDA
 (154.22 uW) and the logic on VDDD from its synthesised netlist
 (53.02 uW). The routed logic reads 60.64 uW (one run of `make flow
